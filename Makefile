@@ -22,12 +22,12 @@ all: build
 build:
 	$(MAKE) -C benches/cosim
 
-# Step and sine records of the whole circuit at typical (tt, 1.8 V, 27 C), plotted to docs/plots/.
+# Step and sine records of the whole circuit at typical (tt, 1.8 V, 27 C), plotted to doc/plots/.
 typ: build
 	signoff sim signoff/donner_hold.toml steps --corner tt
 	signoff sim signoff/donner_hold.toml sine_typ --corner tt
 	$(PLOT_PYTHON) scripts/plot_typ.py build/signoff/donner_hold.sim.steps/spec/steps/tt \
-	    build/signoff/donner_hold.sim.sine_typ/spec/sine_typ/tt docs/plots
+	    build/signoff/donner_hold.sim.sine_typ/spec/sine_typ/tt doc/plots
 
 # Every bench of the configuration at one corner of supply, temperature and process. The values are
 # checked before anything runs; results go to build/corners/.

@@ -16,8 +16,8 @@ Vddb vddb 0 {vdd}
 Vddc vddc 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Ib ibias 0 20u
-Xbias vddb 0 ibias vbp vcmb vcmi vrz dh_bias
-Xamp vdda 0 mp mn ap an op on cmc vbp vrz dh_opamp
+Xbias vddb 0 ibias vcmb vcmi vrz dh_bias
+Xamp vdda 0 mp mn ap an op on cmc ibias vrz dh_opamp
 Xcmfb vddc 0 op on vcm vcmb cmc s2b s2 s2 s2b dh_cmfb
 Vs2 s2 0 {vdd}
 Vs2b s2b 0 0
@@ -38,7 +38,7 @@ set noaskquit
 option savecurrents
 op
 echo "vcmi = $&v(vcmi)"
-echo "vbp = $&v(vbp)"
+echo "vbp = $&v(ibias)"
 echo "vcmb = $&v(vcmb)"
 echo "vrz = $&v(vrz)"
 let rz_ohm = 1/@m.xamp.xmz1.msky130_fd_pr__nfet_01v8[gds]

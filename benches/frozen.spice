@@ -17,9 +17,9 @@
 
 .subckt dh_frozen vdd vss vcm ibias ph1 ph1e ph1a ph2 ph2s inp inn opo ono outp outn mp mn
 + cstp cstn ap an axp axn vcmi
-Xamp  vdd vss mp mn ap an opo ono cmc vbp vrz dh_opamp
+Xamp  vdd vss mp mn ap an opo ono cmc ibias vrz dh_opamp
 Xcmfb vdd vss outp outn vcm vcmb cmc s1 s1b s2 s2b dh_cmfb
-Xbias vdd vss ibias vbp vcmb vcmi vrz dh_bias
+Xbias vdd vss ibias vcmb vcmi vrz dh_bias
 Xsw   vdd vss inp inn outp outn csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 +     ph1 ph1e ph1a ph2 s1 s1b s2 s2b dh_switches
 Xcaps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi dh_caps

@@ -16,8 +16,8 @@ Vddb vddb 0 {vdd}
 Vddc vddc 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Ib ibias 0 20u
-Xbias vddb 0 ibias vbp vcmb vcmi vrz dh_bias
-Xamp vdda 0 mp mn ap an op on cmc vbp vrz dh_opamp
+Xbias vddb 0 ibias vcmb vcmi vrz dh_bias
+Xamp vdda 0 mp mn ap an op on cmc ibias vrz dh_opamp
 Xcmfb vddc 0 op on vcm vcmb cmc s1 s1b s2 s2b dh_cmfb
 * frozen phase: vph = 0 hold (s2 high), vph = 1 sample (s1 high)
 Vph ph 0 0

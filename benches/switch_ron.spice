@@ -1,5 +1,5 @@
 switch_ron: on-resistance of each switch of dh_switches over its swing, gate skew, off-leakage
-* No row uses this bench; it is run at every corner and recorded (docs/review.md, DR-8).
+* No row uses this bench; it is run at every corner and recorded (review table, DR-8).
 * Six copies of dh_switches, each in one state:
 *   X1  ph1, ph1e, ph1a high: Mc1, Mi2, Mc2, Mcf on (DC; Mi1 too, its plate tied)
 *   X2  ph2 high:             the three resets on (DC; Mfa too, its plate tied)

@@ -12,11 +12,11 @@
 
 .subckt donner_hold vdd vss inp inn outp outn vcm ibias ph1 ph1e ph1a ph2
 * op-amp: main inputs on the Cs top plates (crossed: cstn -> mp, cstp -> mn), auxiliary inputs on Ci
-Xamp  vdd vss cstn cstp axp axn outp outn cmc vbp vrz dh_opamp
+Xamp  vdd vss cstn cstp axp axn outp outn cmc ibias vrz dh_opamp
 * switched-capacitor common-mode feedback, refreshed in ph2, joined in ph1
 Xcmfb vdd vss outp outn vcm vcmb cmc s1 s1b s2 s2b dh_cmfb
 * bias from the 20 uA bench current; vcmi from a replica of the auxiliary pair, buffered
-Xbias vdd vss ibias vbp vcmb vcmi vrz dh_bias
+Xbias vdd vss ibias vcmb vcmi vrz dh_bias
 * the nine switches a side and their drivers
 Xsw   vdd vss inp inn outp outn csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 +     ph1 ph1e ph1a ph2 s1 s1b s2 s2b dh_switches
