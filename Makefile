@@ -1,13 +1,16 @@
 # donner-hold: build, typical records, one-corner runs and the sign-off test.
 #   make build                              the phase generator's co-simulation model (Verilator, vlnggen)
-#   make typ                                step and sine records at typical, with their plots
+#   make typ                                step and sine records at typical, with their plots (sets up
+#                                           Matplotlib first: scripts/plot_python.sh)
 #   make corners VDD=1.62 TEMP=-40 [PROCESS=ss]   every bench at one corner (not a sign-off)
-#   make test                               build, then `signoff run` on each configuration in signoff/
+#   make test                               build, the measurement scripts' tests, then `signoff run` on
+#                                           each configuration in signoff/
 # Generated output goes under build/ and is never committed.
 
 SHELL := /bin/bash
 PYTHON ?= python3
-PLOT_PYTHON ?= /usr/bin/python3
+# Debian's python3-pytest (.ci/run installs it)
+TEST_PYTHON ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 # only configurations (not included limits files) are run
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -15,7 +18,7 @@ VDD ?= 1.8
 TEMP ?= 27
 PROCESS ?= tt
 
-.PHONY: all build typ corners test clean layout phases sfdr
+.PHONY: all build typ corners test unit clean layout phases sfdr
 
 all: build
 
@@ -24,9 +27,10 @@ build:
 
 # Step and sine records of the whole circuit at typical (tt, 1.8 V, 27 C), plotted to doc/plots/.
 typ: build
-	signoff sim signoff/donner_hold.toml steps --corner tt
-	signoff sim signoff/donner_hold.toml sine_typ --corner tt
-	$(PLOT_PYTHON) scripts/plot_typ.py build/signoff/donner_hold.sim.steps/spec/steps/tt \
+	@py=$$(scripts/plot_python.sh) || exit 1; set -e; \
+	signoff sim signoff/donner_hold.toml steps --corner tt; \
+	signoff sim signoff/donner_hold.toml sine_typ --corner tt; \
+	$$py scripts/plot_typ.py build/signoff/donner_hold.sim.steps/spec/steps/tt \
 	    build/signoff/donner_hold.sim.sine_typ/spec/sine_typ/tt doc/plots
 
 # Every bench of the configuration at one corner of supply, temperature and process. The values are
@@ -34,14 +38,19 @@ typ: build
 corners: build
 	$(PYTHON) scripts/run_corner.py --vdd "$(VDD)" --temp "$(TEMP)" --process "$(PROCESS)"
 
-# The project's test: build, then sign-off on each configuration. Fails only on SIGNOFF FAIL or ERROR
-# (SIGNOFF OPEN exits 0: everything that fails is on signoff/pending).
-test: build
+# The project's test: the measurement code's own tests (tests/), then sign-off on each configuration.
+# Fails on a failed test, SIGNOFF FAIL or ERROR (SIGNOFF OPEN exits 0: everything that fails is on
+# signoff/pending).
+test: build unit
 	@test -n "$(RUN_CONFIGS)" || { echo "make test: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(RUN_CONFIGS); do \
 	    echo "== signoff run $$c"; \
 	    signoff run $$c || rc=1; \
 	done; exit $$rc
+
+# Short tests of the benches' measurement scripts on records with known answers (tests/cases/).
+unit:
+	$(TEST_PYTHON) -m pytest -q tests
 
 # Later steps of the specification; each stands on signoff/pending until it is built.
 layout phases sfdr:

@@ -20,7 +20,8 @@ Usage: loop_gain.py TAG   reads TAG_op.txt, TAG_dm_v.txt, TAG_dm_i.txt, TAG_cm_v
 $SIGNOFF_DIR; no figure is printed unless the operating point holds (main inputs within 20 mV of vcmi,
 outputs within 25 mV of vcm).
 Prints pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, dc_loop_gain_dm, dc_loop_gain_cm, gm_dm_db, gm_cm_db;
-prints no phase margin for a mode whose low-frequency loop gain is not positive and above 1.
+prints no phase margin for a mode whose low-frequency loop gain is not positive and above 1, and then
+exits 1, as it does whenever it withholds a figure.
 """
 import cmath
 import math
@@ -29,9 +30,9 @@ import sys
 
 
 def withhold(msg):
-    """No figure may be printed: say why, on the record's log, and stop."""
+    """No figure may be printed: say why, on the record's log, and stop with a failure."""
     print(msg)
-    sys.exit(0)
+    sys.exit(1)
 
 
 def load(path):
@@ -107,6 +108,7 @@ def main():
     rec = {k: load(os.path.join(d, f"{tag}_{k}.txt")) for k in ("dm_v", "dm_i", "cm_v", "cm_i")}
     f = rec["dm_v"]["f"]
     figs = []
+    withheld = False
     # the frozen operating point must be the running circuit's (design review DR-7)
     opf = os.path.join(d, f"{tag}_op.txt")
     if not os.path.exists(opf):
@@ -127,17 +129,21 @@ def main():
         if not (dc > 1):
             print(f"withheld: {mode} loop gain at {f[0]:.3g} Hz is {dc:.4g}: not negative feedback "
                   f"with gain above 1, so no phase margin is printed")
+            withheld = True
             continue
         ugf, pm, gm = margins(f, t)
         if ugf is None:
             print(f"withheld: {mode} loop gain never falls through 1 below {f[-1]:.3g} Hz")
+            withheld = True
             continue
         figs += [(f"ugf_{mode}_mhz", ugf / 1e6), (f"pm_{mode}_deg", pm)]
         if gm is not None:
             figs.append((f"gm_{mode}_db", gm))
     for name, val in figs:
         print(f"{name} = {val:.6g}")
+    # a mode that could not be judged fails the run (its phase margin row has no figure)
+    return 1 if withheld else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -37,6 +37,7 @@ RUNIN = 2            # run-in cycles, never judged (DR-3)
 CM_WINDOW = 25e-3    # output common mode within 25 mV of vcm at each judged read
 MIN_GAP = 1e-9       # non-overlap and ph1e/ph1a lead at the gates
 READ_BEFORE = 2e-9   # held value read this long before the measured fall of ph2s
+SETTLE_BAND = 30e-6  # hold settling band at the read (architecture, section 4: 0.4 V to 30 uV)
 
 
 class Withheld(Exception):
@@ -89,6 +90,11 @@ def at(t, y, tq):
     return y[lo] + (y[hi] - y[lo]) * (tq - t[lo]) / (t[hi] - t[lo])
 
 
+def window(t, tq0, tq1):
+    """Indices of the record's own time points from tq0 to tq1."""
+    return [i for i in range(len(t)) if tq0 <= t[i] <= tq1]
+
+
 def last_before(times, tq):
     cand = [x for x in times if x <= tq]
     return cand[-1] if cand else None
@@ -138,11 +144,26 @@ def cycles(rec, runin=RUNIN, check_cm=True, comp=True):
             raise Withheld(f"cycle {k}: output common mode {cm:.4f} V is {1e3 * (cm - vcm):.1f} mV "
                            f"from vcm at the read (limit 25 mV)")
         tcap = t2sf + 3e-9
+        vd = lambda i: rec["vop"][i] - rec["von"][i]
+        held = outp - outn
+        # open-loop gap (design review R-6): Mc1 and Mc2 open at the ph1e fall, Mfa closes at the ph2 rise
+        v0 = at(t, rec["vop"], t1ef) - at(t, rec["von"], t1ef)
+        gap = [abs(vd(i) - v0) for i in window(t, t1ef, t2r)]
+        # hold, from the ph2 rise to the read: the last time the output was outside the settling band
+        # around the held value, and the common mode's excursion from vcm (design review R-2)
+        hold = window(t, t2r, tread)
+        out_band = [t[i] for i in hold if abs(vd(i) - held) > SETTLE_BAND]
+        cm_exc = [abs(0.5 * (rec["vop"][i] + rec["von"][i]) - rec["vref"][i]) for i in hold]
+        if not gap or not hold:
+            raise Withheld(f"cycle {k}: no record points in the open-loop gap or the hold")
         out.append(dict(k=k, tsamp=t1ef, tread=tread, vin=at(t, rec["vin"], t1ef),
+                        gap_exc=max(gap), cm_exc_hold=max(cm_exc),
+                        settle_margin_ns=(tread - (out_band[-1] if out_band else t2r)) * 1e9,
+                        hold_res=tail_residual(t, rec, tread),
                         pred_res=pred_residual(t, rec, t1ef),
                         ph2s_lead_ns=(t2f - t2sf) * 1e9,
                         vcmi_samp=at(t, rec["vcmi"], t1ef), vcmi_read=at(t, rec["vcmi"], tread),
-                        held=outp - outn, cm_err=cm - vcm,
+                        held=held, cm_err=cm - vcm,
                         sar=at(t, rec["vsarp"], tcap) - at(t, rec["vsarn"], tcap),
                         lead_ns=(t1f - t1ef) * 1e9, gap_ns=min(t2r - t1f, t1r_next - t2f) * 1e9))
     if not out:
@@ -183,6 +204,12 @@ def spread(cyc, key):
     return max(vals) - min(vals)
 
 
+def tail_residual(t, rec, tq):
+    """Unsettled part of the differential output at tq, from reads 15, 10 and 5 ns before it (as
+    pred_residual below, which reads before the sampling instant)."""
+    return pred_residual(t, rec, tq)
+
+
 def pred_residual(t, rec, tsamp):
     """Estimated unsettled part of the prediction (differential output in ph1) at the sampling instant.
     Read at 15, 10 and 5 ns before the measured fall of ph1e (clear of that edge's own charge), the
@@ -212,6 +239,7 @@ def main():
     try:
         if mode == "steps":
             worst, worst_sar, min_lead, worst_pred = 0.0, 0.0, float("inf"), 0.0
+            gap_exc, cm_exc, settle = 0.0, 0.0, float("inf")
             for tag in ("mid", "low", "high"):
                 r = rec(f"steps_{tag}.txt")
                 cyc = cycles(r)
@@ -224,7 +252,14 @@ def main():
                          # vcmi at the sampling instants and at the reads, spread over the judged cycles:
                          # a ringing or unsettled vcmi buffer shows here (second review, case 3)
                          (f"vcmi_spread_samp_{tag}_mv", spread(cyc, "vcmi_samp") * 1e3),
-                         (f"vcmi_spread_read_{tag}_mv", spread(cyc, "vcmi_read") * 1e3)]
+                         (f"vcmi_spread_read_{tag}_mv", spread(cyc, "vcmi_read") * 1e3),
+                         (f"gap_excursion_{tag}_mv", max(c["gap_exc"] for c in cyc) * 1e3),
+                         (f"cm_excursion_hold_{tag}_mv", max(c["cm_exc_hold"] for c in cyc) * 1e3),
+                         (f"hold_settle_margin_{tag}_ns", min(c["settle_margin_ns"] for c in cyc)),
+                         (f"hold_residual_{tag}_mv", max(c["hold_res"] for c in cyc) * 1e3)]
+                gap_exc = max(gap_exc, max(c["gap_exc"] for c in cyc))
+                cm_exc = max(cm_exc, max(c["cm_exc_hold"] for c in cyc))
+                settle = min(settle, min(c["settle_margin_ns"] for c in cyc))
                 worst, worst_sar = max(worst, e), max(worst_sar, s)
                 min_lead = min(min_lead, min(c["ph2s_lead_ns"] for c in cyc))
                 worst_pred = max(worst_pred, max(c["pred_res"] for c in cyc))
@@ -240,6 +275,11 @@ def main():
             figs.append(("min_ph2s_lead_ns", min_lead))
             # second review of the plan, case 1: the prediction's unsettled part is frozen on Ci
             figs.append(("pred_residual_mv", worst_pred * 1e3))
+            # design review R-6 and R-2 (figures, no rows): the outputs' drift while the loop is open
+            # (130 to 140 ns), the hold's settling margin to the read within 30 uV, and the output
+            # common mode's worst excursion from vcm in hold
+            figs += [("gap_excursion_mv", gap_exc * 1e3), ("hold_settle_margin_ns", settle),
+                     ("cm_excursion_hold_mv", cm_exc * 1e3)]
         elif mode == "gain_dc":
             worst = 0.0
             for tag in ("mid", "low", "high"):
@@ -283,7 +323,7 @@ def main():
             return 2
     except Withheld as why:
         print(f"withheld: {why}; no figure of {mode} is printed")
-        return 0
+        return 1
     for name, val in figs:
         print(f"{name} = {fmt(val)}")
     return 0
