@@ -3,6 +3,7 @@
 #   make typ                                step and sine records at typical, with their plots (sets up
 #                                           Matplotlib first: scripts/plot_python.sh)
 #   make corners VDD=1.62 TEMP=-40 [PROCESS=ss]   every bench at one corner (not a sign-off)
+#   make crossings                          the block benches at the crossings of the ranges
 #   make test                               build, the measurement scripts' tests, then `signoff run` on
 #                                           each configuration in signoff/
 # Generated output goes under build/ and is never committed.
@@ -18,7 +19,7 @@ VDD ?= 1.8
 TEMP ?= 27
 PROCESS ?= tt
 
-.PHONY: all build typ corners test unit clean layout phases sfdr
+.PHONY: all build typ corners crossings test unit clean layout phases sfdr
 
 all: build
 
@@ -37,6 +38,12 @@ typ: build
 # checked before anything runs; results go to build/corners/.
 corners: build
 	$(PYTHON) scripts/run_corner.py --vdd "$(VDD)" --temp "$(TEMP)" --process "$(PROCESS)"
+
+# The block benches (opamp_ac, bias_op, switch_ron) at the crossings of the ranges that the locked
+# corners leave out (benches/crossings.toml); a design run outside CI, recorded in the review table.
+crossings: build
+	signoff sim benches/crossings.toml opamp_ac bias_op switch_ron -j 2 --out build/crossings \
+	    --corner ss_lowv_cold,ff_lowv_hot,ff_lowv_cold,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 
 # The project's test: the measurement code's own tests (tests/), then sign-off on each configuration.
 # Fails on a failed test, SIGNOFF FAIL or ERROR (SIGNOFF OPEN exits 0: everything that fails is on
