@@ -22,7 +22,7 @@ Xcmfb vdd vss outp outn vcm vcmb cmc s1 s1b s2 s2b dh_cmfb
 Xbias vdd vss ibias vbp vcmb vcmi vrz dh_bias
 Xsw   vdd vss inp inn outp outn csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 +     ph1 ph1e ph1a ph2 s1 s1b s2 s2b dh_switches
-Xcaps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi dh_caps
+Xcaps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi vss dh_caps
 Xsar  vdd vss outp outn vcm ph2s sar_load
 
 * DC helpers (below 10 Hz only; the inductors are the 'L' lines).

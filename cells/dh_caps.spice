@@ -12,13 +12,11 @@
 * ratios independent of the edge term. To be drawn common-centroid (Cs p/n, Cg/Cf).
 * The MIM top plate (capm, first terminal) has the lower parasitic: it faces cst, x and ax, the
 * high-impedance nodes; the bottom plates (met3) face the driven nets.
-* The kit's model has no bottom-plate parasitic at all (a bare C between the plates). Estimate, from
-* the kit's Magic extraction rules, met3 to substrate 12.37 aF/um^2 and 41 aF/um of perimeter: a
-* 16 x 16 um met3 plate is 3.2 fF + up to 2.6 fF of edge, about 4.5 fF a unit in an array (shared
-* edges): 22 fF on csb, 18 fF on cgb, cfo and the Ci bottoms (vcmi). These and the routing estimates
-* are the capacitors marked `wire load` below, to node 0 (this cell has no substrate port; the benches'
-* vss is node 0); they go when the array is drawn and extracted.
-.subckt dh_caps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi
+* The kit's model has no bottom-plate parasitic at all (a bare C between the plates): the array's
+* extraction supplies it, and the wiring, to vss.
+* vss: the substrate's net, tapped under the array, and the net of the dummy units (both plates), which
+* the match drops; no device of this schematic touches it.
+.subckt dh_caps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi vss
 * -- inp side
 * Cs(p) 2.5 pF
 XCSP1 cstp csbp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
@@ -63,25 +61,4 @@ XCIN1 axn vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCIN2 axn vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCIN3 axn vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 XCIN4 axn vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-* -- wire loads (estimates until drawn): bottom plates, then routing
-Cbp_csbp csbp 0 22f  $ wire load: Cs bottom plate to substrate (5 units)
-Cbp_csbn csbn 0 22f  $ wire load
-Cbp_cgbp cgbp 0 18f  $ wire load: Cg bottom plate (4 units)
-Cbp_cgbn cgbn 0 18f  $ wire load
-Cbp_cfop cfop 0 18f  $ wire load: Cf bottom plate (4 units)
-Cbp_cfon cfon 0 18f  $ wire load
-Cbp_vcmi vcmi 0 36f  $ wire load: both Ci bottom plates (8 units)
-Cw_cstp  cstp 0 10f  $ wire load: Cs top to the op-amp main input (adds to the input node: f)
-Cw_cstn  cstn 0 10f  $ wire load
-Cw_csbp  csbp 0 15f  $ wire load: Cs bottom to Mi1 and Mfa
-Cw_csbn  csbn 0 15f  $ wire load
-Cw_xp    xp   0 15f  $ wire load: Cg and Cf tops to Mc2 and the x reset
-Cw_xn    xn   0 15f  $ wire load
-Cw_cgbp  cgbp 0 10f  $ wire load
-Cw_cgbn  cgbn 0 10f  $ wire load
-Cw_cfop  cfop 0 10f  $ wire load
-Cw_cfon  cfon 0 10f  $ wire load
-Cw_axp   axp  0 10f  $ wire load: Ci top to the op-amp auxiliary input
-Cw_axn   axn  0 10f  $ wire load
-Cw_vcmi  vcmi 0 10f  $ wire load
 .ends dh_caps

@@ -21,5 +21,5 @@ Xbias vdd vss ibias vbp vcmb vcmi vrz dh_bias
 Xsw   vdd vss inp inn outp outn csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 +     ph1 ph1e ph1a ph2 s1 s1b s2 s2b dh_switches
 * the MIM array: Cs, Cg, Cf, Ci per side
-Xcaps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi dh_caps
+Xcaps cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi vss dh_caps
 .ends donner_hold
