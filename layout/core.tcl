@@ -8,7 +8,8 @@ set dh_out build/layout
 file mkdir $dh_out
 
 # -- common helpers
-proc um {v} { return [format %.3fum $v] }
+# on the 5 nm grid
+proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
 
 proc dh_box {x0 y0 x1 y1} {
     box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
@@ -61,6 +62,43 @@ proc dh_bbox {inst} {
     set b [box values]
     select clear
     return [lmap v $b {expr {$v / 200.0}}]
+}
+
+# A MOS from the kit's generator: guard ring with met1 on both sides, gate contacts on top only. Returns a
+# dict: cx cy (centre of the ring), rx (ring side from cx), sd (x of each source/drain stripe, left to
+# right), sdy (y in the stripes), gy (y of the gate contacts), gx0 gx1 (gate contacts' x span).
+# Offsets from the generator's drawing: stripes end 0.155 (nfet) or 0.18 (pfet) under the top of the
+# channel, gate contacts 0.12 or 0.14 over it.
+proc dh_mos {name device x y w l nf} {
+    # the generator puts its ring's outline at the box; (x, y) is the well's corner, 0.265 further out
+    dh_dev $name $device [expr {$x + 0.265}] [expr {$y + 0.265}] w $w l $l nf $nf guard 1 botc 0 viagl 100 viagr 100
+    lassign [dh_bbox $name] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set p [string match *pfet* $device]
+    set pitch [expr {$l + 0.29}]
+    set sd {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend sd [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
+    set gy [expr {$cy + $w / 2.0 + ($p ? 0.14 : 0.12)}]
+    set half [expr {($nf - 1) / 2.0 * $pitch + $l / 2.0 - 0.05}]
+    return [dict create cx $cx cy $cy rx [expr {($x1 - $x0) / 2.0 - 0.265}] \
+        ry [expr {($y1 - $y0) / 2.0 - 0.265}] hx [expr {($x1 - $x0) / 2.0}] hy [expr {($y1 - $y0) / 2.0}] \
+        sd $sd sdy [expr {$cy - 0.5}] gy $gy gx0 [expr {$cx - $half}] gx1 [expr {$cx + $half}]]
+}
+
+# the dict of dh_mos after the device was moved so that its centre is at y = cy
+proc dh_mos_geom {d cy} {
+    set dy [expr {$cy - [dict get $d cy]}]
+    foreach k {cy sdy gy} { dict set d $k [expr {[dict get $d $k] + $dy}] }
+    return $d
+}
+
+# width of a generated device (well included), from a trial placement
+proc dh_mos_width {device w l nf} {
+    set d [dh_mos dh_trial $device 0 0 $w $l $nf]
+    select cell dh_trial
+    delete
+    return [expr {2 * [dict get $d hx]}]
 }
 
 # a port label on metal: the text sits on the rectangle given, which must carry that layer
@@ -390,7 +428,166 @@ proc dh_caps {} {
     }
 }
 
+# The switched-capacitor CMFB (architecture, section 7): sense and refresh capacitors as equal 10 um MIM
+# units in one row with Ca at the centre line, the n half the mirror of the p half; below them the gate
+# lines (met2), the device row and the source/drain lines (met2). Every device terminal drops (met1) to its
+# line; capacitor plates drop on met3. The r1 switches' NMOS sit in deep n-wells whose ring is the n-well
+# of their PMOS partner, so both bulks are the switch's low-impedance side; Mcp is two halves about Mcn.
 proc dh_cmfb {} {
+    set xc 80.0
+    set tp 0.7
+    # lines below the devices (from the bottom) and over them
+    set bot {vss vdd vcm vcmb op on r1p r1n r2p r2n cms cmc}
+    set top {s1 s1b s2 s2b cms cmc}
+    set ports {vdd vss op on vcm vcmb cmc s1 s1b s2 s2b}
+    set yb 2.0
+    for {set k 0} {$k < [llength $bot]} {incr k} { set by([lindex $bot $k]) [expr {$yb + $k * $tp}] }
+    set cy [expr {$yb + [llength $bot] * $tp + 10.0}]
+    set yt [expr {$cy + 10.0}]
+    for {set k 0} {$k < [llength $top]} {incr k} { set ty([lindex $top $k]) [expr {$yt + $k * $tp}] }
+    set ycap [expr {$yt + [llength $top] * $tp + 3.0}]
+    array set lo {}
+    array set hi {}
+    # a met1 drop from (x, y) to net's line in channel ch (bot or top), with its via1
+    proc drop {ch net x y} {
+        upvar by by ty ty lo lo hi hi
+        set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+        dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+        dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+        dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+    }
+    # a met3 riser from y down to net's line in channel ch, with its via2
+    proc riser {ch net x y} {
+        upvar by by ty ty lo lo hi hi
+        set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+        dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+        dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+        dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+    }
+    # a device: roles of its stripes left to right (p half; the n half mirrors them), gate, bulk
+    proc mos {name device x w l nf sd gate bulk side} {
+        upvar cy cy by by ty ty lo lo hi hi
+        set d [dh_mos $name $device $x [expr {$cy - 5.0}] $w $l $nf]
+        # centre it vertically on the row
+        select cell $name
+        move s [format %.3fum [expr {[dict get $d cy] - $cy}]]
+        select clear
+        set d [dh_mos_geom $d $cy]
+        set xs [dict get $d sd]
+        if {$side > 0} { set sd [lreverse $sd] }
+        foreach xx $xs role $sd { drop bot $role $xx [dict get $d sdy] }
+        set xb [expr {[dict get $d cx] + ($side > 0 ? 1 : -1) * [dict get $d rx]}]
+        drop bot $bulk $xb [dict get $d cy]
+        dh_rect metal1 [dict get $d gx0] [expr {[dict get $d gy] - 0.115}] [dict get $d gx1] [expr {[dict get $d gy] + 0.115}]
+        set gxx [dict get $d cx]
+        dh_rect metal1 [expr {$gxx - 0.115}] [expr {[dict get $d gy] - 0.115}] [expr {$gxx + 0.115}] [dict get $d gy]
+        drop top $gate $gxx [dict get $d gy]
+        return $d
+    }
+    # -- devices, from the centre line outwards; each half is placed by a cursor moving away from it
+    set wmcn [dh_mos_width sky130_fd_pr__nfet_01v8 3.66 2 2]
+    set wmcp [dh_mos_width sky130_fd_pr__pfet_01v8 10 2 2]
+    set d [mos XMCN sky130_fd_pr__nfet_01v8 [expr {$xc - $wmcn / 2}] 3.66 2 2 {vss cmc vss} cmc vss -1]
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        array set sub [list p {r1 r1p r2 r2p o op A A B C} n {r1 r1n r2 r2n o on A B B D}]
+        array set nm $sub($half)
+        set cur [expr {$xc + $side * ($wmcn / 2 + 0.6)}]
+        # Mcp half: vdd cmc vdd, gate cms
+        set x [expr {$side < 0 ? $cur - $wmcp : $cur}]
+        mos XMCP$half sky130_fd_pr__pfet_01v8 $x 10 2 2 {vdd cmc vdd} cms vdd $side
+        set cur [expr {$cur + $side * ($wmcp + 1.5)}]
+        # r2 switches (bulks at the rails): s1 to cms, s2 to vcmb
+        foreach {sw src gn gp} {1 cms s1 s1b 2 vcmb s2 s2b} {
+            set wn [dh_mos_width sky130_fd_pr__nfet_01v8 2 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wn : $cur}]
+            mos XNS$sw$nm(B) sky130_fd_pr__nfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gn vss $side
+            set cur [expr {$cur + $side * ($wn + 1.5)}]
+            set wp [dh_mos_width sky130_fd_pr__pfet_01v8 2 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wp : $cur}]
+            mos XPS$sw$nm(B) sky130_fd_pr__pfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gp vdd $side
+            set cur [expr {$cur + $side * ($wp + 1.5)}]
+        }
+        # r1 switches: NMOS in a deep n-well, its PMOS partner in the well's ring; bulks at the source
+        set cur [expr {$cur + $side * 3.2}]
+        foreach {sw src gn gp} [list 1 $nm(o) s1 s1b 2 vcm s2 s2b] {
+            set wn [dh_mos_width sky130_fd_pr__nfet_01v8 5 0.15 1]
+            set dw [expr {$wn / 2 - 0.265 + 0.12 + 0.5 + 1.03}]
+            set dxc [expr {$cur + $side * $dw}]
+            set n [mos XNS$sw$nm(A) sky130_fd_pr__nfet_01v8 [expr {$dxc - $wn / 2}] 5 0.15 1 [list $src $nm(r1)] $gn $src $side]
+            set dh [expr {[dict get $n ry] + 0.12 + 0.5 + 1.03}]
+            dh_rect dnwell [expr {$dxc - $dw}] [expr {$cy - $dh}] [expr {$dxc + $dw}] [expr {$cy + $dh}]
+            dh_rect nwell [expr {$dxc - $dw - 0.4}] [expr {$cy - $dh - 0.4}] [expr {$dxc + $dw + 0.4}] [expr {$cy + $dh + 0.4}]
+            dh_box [expr {$dxc - $dw + 1.03}] [expr {$cy - $dh + 1.03}] [expr {$dxc + $dw - 1.03}] [expr {$cy + $dh - 1.03}]
+            erase nwell
+            set cur [expr {$dxc + $side * ($dw + 0.3)}]
+            set wp [dh_mos_width sky130_fd_pr__pfet_01v8 15 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wp : $cur}]
+            mos XPS$sw$nm(A) sky130_fd_pr__pfet_01v8 $x 15 0.15 1 [list $src $nm(r1)] $gp $src $side
+            set cur [expr {$cur + $side * ($wp + 5.0)}]
+        }
+        set edge($side) $cur
+    }
+    # -- capacitors: CR, CS (10 um), Ca (14 um) at the centre line; tops drop on met4 then met3
+    set wa [expr {14 + 1.86}]
+    set wu [expr {10 + 1.86}]
+    set ya [expr {$ycap + 2.0}]
+    dh_dev XCA sky130_fd_pr__cap_mim_m3_1 [expr {$xc - $wa / 2}] $ya w 14 l 14
+    set caps [list XCA [expr {$xc - $wa / 2}] cms vss 1 $wa]
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        set o [expr {$side < 0 ? "op" : "on"}]
+        set k [expr {$side < 0 ? 1 : 2}]
+        set x1 [expr {$side < 0 ? $xc - $wa / 2 - 3.0 - $wu : $xc + $wa / 2 + 3.0}]
+        set x2 [expr {$side < 0 ? $x1 - 3.0 - $wu : $x1 + $wu + 3.0}]
+        dh_dev XCS$k sky130_fd_pr__cap_mim_m3_1 $x1 $ya w 10 l 10
+        dh_dev XCR$k sky130_fd_pr__cap_mim_m3_1 $x2 $ya w 10 l 10
+        if {$side > 0} { foreach c [list XCS$k XCR$k] { select cell $c; sideways; select clear } }
+        lappend caps XCS$k $x1 cms $o $side $wu XCR$k $x2 r2$half r1$half $side $wu
+    }
+    foreach {c x0 tnet bnet side wc} $caps {
+        # top plate: met4 south out of the unit, via3 1.5 um below it (capm's clearance), met3 riser
+        set xt [expr {$side < 0 ? $x0 + 2.0 : $x0 + $wc - 2.0}]
+        if {$c eq "XCA"} { set xt [expr {$x0 + 2.0}] }
+        dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
+        dh_via via3 $xt [expr {$ya - 1.6}]
+        riser bot $tnet $xt [expr {$ya - 1.6}]
+        if {$tnet eq "cms"} {
+            dh_rect metal2 [expr {$xt - 0.2}] [expr {$ty(cms) - 0.16}] [expr {$xt + 0.2}] [expr {$ty(cms) + 0.16}]
+            dh_rect via2 [expr {$xt - 0.14}] [expr {$ty(cms) - 0.14}] [expr {$xt + 0.14}] [expr {$ty(cms) + 0.14}]
+            set lo(top,cms) [expr {[info exists lo(top,cms)] ? min($lo(top,cms), $xt) : $xt}]
+            set hi(top,cms) [expr {[info exists hi(top,cms)] ? max($hi(top,cms), $xt) : $xt}]
+        }
+        # bottom plate: met3 riser from the plate
+        set xb [expr {$side < 0 ? $x0 + $wc - 3.0 : $x0 + 3.0}]
+        if {$c eq "XCA"} { set xb [expr {$x0 + $wc - 3.0}] }
+        riser bot $bnet $xb [expr {$ya + 0.5}]
+    }
+    # cmc: over-line to under-line
+    set xr [expr {$xc + 0.6}]
+    riser bot cmc $xr [expr {$ty(cmc) + 0.2}]
+    dh_rect metal2 [expr {$xr - 0.2}] [expr {$ty(cmc) - 0.16}] [expr {$xr + 0.2}] [expr {$ty(cmc) + 0.16}]
+    dh_rect via2 [expr {$xr - 0.14}] [expr {$ty(cmc) - 0.14}] [expr {$xr + 0.14}] [expr {$ty(cmc) + 0.14}]
+    set lo(top,cmc) [expr {min($lo(top,cmc), $xr)}]
+    set hi(top,cmc) [expr {max($hi(top,cmc), $xr)}]
+    # -- lines; ports run to the west edge
+    set xw [expr {$edge(-1) - 1.0}]
+    foreach ch {bot top} {
+        foreach net [expr {$ch eq "bot" ? $bot : $top}] {
+            if {![info exists lo($ch,$net)]} continue
+            set y [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+            set x0 [expr {$net in $ports ? $xw : $lo($ch,$net) - 0.2}]
+            dh_rect metal2 $x0 [expr {$y - 0.16}] [expr {$hi($ch,$net) + 0.2}] [expr {$y + 0.16}]
+        }
+    }
+    foreach p {vdd vss op on vcm vcmb cmc s1 s1b s2 s2b} {
+        set y [expr {[info exists by($p)] && $p ni {s1 s1b s2 s2b} ? $by($p) : $ty($p)}]
+        dh_port $p metal2 $xw [expr {$y - 0.16}] [expr {$xw + 0.4}] [expr {$y + 0.16}]
+    }
 }
 
 proc dh_opamp {} {
