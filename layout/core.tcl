@@ -432,19 +432,23 @@ proc dh_caps {} {
 # units in one row with Ca at the centre line, the n half the mirror of the p half; below them the gate
 # lines (met2), the device row and the source/drain lines (met2). Every device terminal drops (met1) to its
 # line; capacitor plates drop on met3. The r1 switches' NMOS sit in deep n-wells whose ring is the n-well
-# of their PMOS partner, so both bulks are the switch's low-impedance side; Mcp is two halves about Mcn.
+# of their PMOS partner, so both bulks are the switch's low-impedance side; Mcp sits on the centre line.
 proc dh_cmfb {} {
     set xc 80.0
     set tp 0.7
     # lines below the devices (from the bottom) and over them
     set bot {vss vdd vcm vcmb op on r1p r1n r2p r2n cms cmc}
-    set top {s1 s1b s2 s2b cms cmc}
+    set top {s1 s1b s2 s2b cmc cms}
     set ports {vdd vss op on vcm vcmb cmc s1 s1b s2 s2b}
     set yb 2.0
     for {set k 0} {$k < [llength $bot]} {incr k} { set by([lindex $bot $k]) [expr {$yb + $k * $tp}] }
-    set cy [expr {$yb + [llength $bot] * $tp + 10.0}]
-    set yt [expr {$cy + 10.0}]
-    for {set k 0} {$k < [llength $top]} {incr k} { set ty([lindex $top $k]) [expr {$yt + $k * $tp}] }
+    set cy [expr {$yb + [llength $bot] * $tp + 22.0}]
+    set yt [expr {$cy + 22.0}]
+    # the sense node's line keeps away from the clock lines (2 um, with cmc between): 3.7 fF from s2b
+    # along the whole row moved the output CM by 17 mV (steps at tt)
+    for {set k 0} {$k < [llength $top]} {incr k} {
+        set ty([lindex $top $k]) [expr {$yt + $k * $tp + ($k >= 4 ? 2.0 : 0.0)}]
+    }
     set ycap [expr {$yt + [llength $top] * $tp + 3.0}]
     array set lo {}
     array set hi {}
@@ -471,7 +475,7 @@ proc dh_cmfb {} {
     # a device: roles of its stripes left to right (p half; the n half mirrors them), gate, bulk
     proc mos {name device x w l nf sd gate bulk side} {
         upvar cy cy by by ty ty lo lo hi hi
-        set d [dh_mos $name $device $x [expr {$cy - 5.0}] $w $l $nf]
+        set d [dh_mos $name $device $x [expr {$cy - 21.0}] $w $l $nf]
         # centre it vertically on the row
         select cell $name
         move s [format %.3fum [expr {[dict get $d cy] - $cy}]]
@@ -489,18 +493,18 @@ proc dh_cmfb {} {
         return $d
     }
     # -- devices, from the centre line outwards; each half is placed by a cursor moving away from it
-    set wmcn [dh_mos_width sky130_fd_pr__nfet_01v8 3.66 2 2]
-    set wmcp [dh_mos_width sky130_fd_pr__pfet_01v8 10 2 2]
-    set d [mos XMCN sky130_fd_pr__nfet_01v8 [expr {$xc - $wmcn / 2}] 3.66 2 2 {vss cmc vss} cmc vss -1]
+    # Mcp and Mcn keep the schematic's single fingers: the models are binned by finger width, and Mcp
+    # must track its replica in dh_bias, Mcn the op-amp's loads (fingers of 10 um moved the output CM
+    # by 17 mV, steps at tt)
+    set wmcn [dh_mos_width sky130_fd_pr__nfet_01v8 7.31 2 1]
+    set wmcp [dh_mos_width sky130_fd_pr__pfet_01v8 40 2 1]
+    mos XMCP sky130_fd_pr__pfet_01v8 [expr {$xc - $wmcp / 2}] 40 2 1 {vdd cmc} cms vdd -1
+    mos XMCN sky130_fd_pr__nfet_01v8 [expr {$xc + $wmcp / 2 + 0.6}] 7.31 2 1 {cmc vss} cmc vss 1
     foreach side {-1 1} {
         set half [expr {$side < 0 ? "p" : "n"}]
         array set sub [list p {r1 r1p r2 r2p o op A A B C} n {r1 r1n r2 r2n o on A B B D}]
         array set nm $sub($half)
-        set cur [expr {$xc + $side * ($wmcn / 2 + 0.6)}]
-        # Mcp half: vdd cmc vdd, gate cms
-        set x [expr {$side < 0 ? $cur - $wmcp : $cur}]
-        mos XMCP$half sky130_fd_pr__pfet_01v8 $x 10 2 2 {vdd cmc vdd} cms vdd $side
-        set cur [expr {$cur + $side * ($wmcp + 1.5)}]
+        set cur [expr {$xc + $side * ($wmcp / 2 + 0.6 + $wmcn + 1.5)}]
         # r2 switches (bulks at the rails): s1 to cms, s2 to vcmb
         foreach {sw src gn gp} {1 cms s1 s1b 2 vcmb s2 s2b} {
             set wn [dh_mos_width sky130_fd_pr__nfet_01v8 2 0.15 1]
@@ -556,7 +560,7 @@ proc dh_cmfb {} {
         dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
         dh_via via3 $xt [expr {$ya - 1.6}]
         riser bot $tnet $xt [expr {$ya - 1.6}]
-        if {$tnet eq "cms"} {
+        if {$c eq "XCA"} {
             dh_rect metal2 [expr {$xt - 0.2}] [expr {$ty(cms) - 0.16}] [expr {$xt + 0.2}] [expr {$ty(cms) + 0.16}]
             dh_rect via2 [expr {$xt - 0.14}] [expr {$ty(cms) - 0.14}] [expr {$xt + 0.14}] [expr {$ty(cms) + 0.14}]
             set lo(top,cms) [expr {[info exists lo(top,cms)] ? min($lo(top,cms), $xt) : $xt}]
