@@ -101,6 +101,83 @@ proc dh_mos_width {device w l nf} {
     return [expr {2 * [dict get $d hx]}]
 }
 
+# -- device rows wired to lines. A leaf that uses these holds, in its own proc, arrays by and ty (the y of
+# each net's met2 line in the channel under and over its device row), lo and hi (each line's x span,
+# grown here), and cy (the row's centre). Lines are drawn by dh_lines once every drop is made.
+
+# a met1 drop from (x, y) to the net's line in channel ch (bot or top), with its via1
+proc dh_drop {ch net x y} {
+    upvar by by ty ty lo lo hi hi
+    set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+    dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+    dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+    dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+    set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+    set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+}
+
+# a met3 riser from y to the net's line in channel ch, with its via2
+proc dh_riser {ch net x y} {
+    upvar by by ty ty lo lo hi hi
+    set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+    dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+    dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+    dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+    set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+    set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+}
+
+# A device of the row, its well's left edge at x, centred on cy: each source/drain stripe drops to the
+# line of its role (sd, left to right for side -1; mirrored for side 1), the guard ring's outer side to
+# the bulk's line, the gate (contacts joined on top) to its line over the row.
+proc dh_mos_row {name device x w l nf sd gate bulk side} {
+    upvar cy cy by by ty ty lo lo hi hi
+    set d [dh_mos $name $device $x [expr {$cy - 21.0}] $w $l $nf]
+    select cell $name
+    move s [format %.3fum [expr {[dict get $d cy] - $cy}]]
+    select clear
+    set d [dh_mos_geom $d $cy]
+    set xs [dict get $d sd]
+    if {$side > 0} { set sd [lreverse $sd] }
+    foreach xx $xs role $sd { dh_drop bot $role $xx [dict get $d sdy] }
+    set xb [expr {[dict get $d cx] + ($side > 0 ? 1 : -1) * [dict get $d rx]}]
+    dh_drop bot $bulk $xb [dict get $d cy]
+    set gy [dict get $d gy]
+    dh_rect metal1 [dict get $d gx0] [expr {$gy - 0.115}] [dict get $d gx1] [expr {$gy + 0.115}]
+    set gx [dict get $d cx]
+    dh_rect metal1 [expr {$gx - 0.115}] [expr {$gy - 0.115}] [expr {$gx + 0.115}] $gy
+    dh_drop top $gate $gx $gy
+    return $d
+}
+
+# The met2 lines of both channels, each over its span; a port's line runs on to x = xw, where its label
+# sits (ports in the order given; a net on both lines is labelled under the row).
+proc dh_lines {bot top ports xw} {
+    upvar by by ty ty lo lo hi hi
+    foreach ch {bot top} {
+        foreach net [expr {$ch eq "bot" ? $bot : $top}] {
+            if {![info exists lo($ch,$net)]} continue
+            set y [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+            set x0 [expr {$net in $ports ? $xw : $lo($ch,$net) - 0.2}]
+            dh_rect metal2 $x0 [expr {$y - 0.16}] [expr {$hi($ch,$net) + 0.2}] [expr {$y + 0.16}]
+        }
+    }
+    foreach p $ports {
+        set y [expr {$p in $bot ? $by($p) : $ty($p)}]
+        dh_port $p metal2 $xw [expr {$y - 0.16}] [expr {$xw + 0.4}] [expr {$y + 0.16}]
+    }
+}
+
+# A deep n-well centred at (x, y), half sizes hx, hy, with its n-well ring (0.4 um outside, 1.03 um
+# inside: nwell.5a, nwell.7). Inside the ring is an isolated p-well. The ring needs a tap: here, the
+# n-well of a PMOS drawn touching it. Other n-wells keep 4.5 um, other deep n-wells 6.3 um away.
+proc dh_dnw {x y hx hy} {
+    dh_rect dnwell [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    dh_rect nwell [expr {$x - $hx - 0.4}] [expr {$y - $hy - 0.4}] [expr {$x + $hx + 0.4}] [expr {$y + $hy + 0.4}]
+    dh_box [expr {$x - $hx + 1.03}] [expr {$y - $hy + 1.03}] [expr {$x + $hx - 1.03}] [expr {$y + $hy - 1.03}]
+    erase nwell
+}
+
 # a port label on metal: the text sits on the rectangle given, which must carry that layer
 set dh_port_index 0
 proc dh_port {net layer x0 y0 x1 y1} {
@@ -452,54 +529,14 @@ proc dh_cmfb {} {
     set ycap [expr {$yt + [llength $top] * $tp + 3.0}]
     array set lo {}
     array set hi {}
-    # a met1 drop from (x, y) to net's line in channel ch (bot or top), with its via1
-    proc drop {ch net x y} {
-        upvar by by ty ty lo lo hi hi
-        set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
-        dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
-        dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
-        dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
-        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
-        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
-    }
-    # a met3 riser from y down to net's line in channel ch, with its via2
-    proc riser {ch net x y} {
-        upvar by by ty ty lo lo hi hi
-        set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
-        dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
-        dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
-        dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
-        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
-        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
-    }
-    # a device: roles of its stripes left to right (p half; the n half mirrors them), gate, bulk
-    proc mos {name device x w l nf sd gate bulk side} {
-        upvar cy cy by by ty ty lo lo hi hi
-        set d [dh_mos $name $device $x [expr {$cy - 21.0}] $w $l $nf]
-        # centre it vertically on the row
-        select cell $name
-        move s [format %.3fum [expr {[dict get $d cy] - $cy}]]
-        select clear
-        set d [dh_mos_geom $d $cy]
-        set xs [dict get $d sd]
-        if {$side > 0} { set sd [lreverse $sd] }
-        foreach xx $xs role $sd { drop bot $role $xx [dict get $d sdy] }
-        set xb [expr {[dict get $d cx] + ($side > 0 ? 1 : -1) * [dict get $d rx]}]
-        drop bot $bulk $xb [dict get $d cy]
-        dh_rect metal1 [dict get $d gx0] [expr {[dict get $d gy] - 0.115}] [dict get $d gx1] [expr {[dict get $d gy] + 0.115}]
-        set gxx [dict get $d cx]
-        dh_rect metal1 [expr {$gxx - 0.115}] [expr {[dict get $d gy] - 0.115}] [expr {$gxx + 0.115}] [dict get $d gy]
-        drop top $gate $gxx [dict get $d gy]
-        return $d
-    }
     # -- devices, from the centre line outwards; each half is placed by a cursor moving away from it
     # Mcp and Mcn keep the schematic's single fingers: the models are binned by finger width, and Mcp
     # must track its replica in dh_bias, Mcn the op-amp's loads (fingers of 10 um moved the output CM
     # by 17 mV, steps at tt)
     set wmcn [dh_mos_width sky130_fd_pr__nfet_01v8 7.31 2 1]
     set wmcp [dh_mos_width sky130_fd_pr__pfet_01v8 40 2 1]
-    mos XMCP sky130_fd_pr__pfet_01v8 [expr {$xc - $wmcp / 2}] 40 2 1 {vdd cmc} cms vdd -1
-    mos XMCN sky130_fd_pr__nfet_01v8 [expr {$xc + $wmcp / 2 + 0.6}] 7.31 2 1 {cmc vss} cmc vss 1
+    dh_mos_row XMCP sky130_fd_pr__pfet_01v8 [expr {$xc - $wmcp / 2}] 40 2 1 {vdd cmc} cms vdd -1
+    dh_mos_row XMCN sky130_fd_pr__nfet_01v8 [expr {$xc + $wmcp / 2 + 0.6}] 7.31 2 1 {cmc vss} cmc vss 1
     foreach side {-1 1} {
         set half [expr {$side < 0 ? "p" : "n"}]
         array set sub [list p {r1 r1p r2 r2p o op A A B C} n {r1 r1n r2 r2n o on A B B D}]
@@ -509,11 +546,11 @@ proc dh_cmfb {} {
         foreach {sw src gn gp} {1 cms s1 s1b 2 vcmb s2 s2b} {
             set wn [dh_mos_width sky130_fd_pr__nfet_01v8 2 0.15 1]
             set x [expr {$side < 0 ? $cur - $wn : $cur}]
-            mos XNS$sw$nm(B) sky130_fd_pr__nfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gn vss $side
+            dh_mos_row XNS$sw$nm(B) sky130_fd_pr__nfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gn vss $side
             set cur [expr {$cur + $side * ($wn + 1.5)}]
             set wp [dh_mos_width sky130_fd_pr__pfet_01v8 2 0.15 1]
             set x [expr {$side < 0 ? $cur - $wp : $cur}]
-            mos XPS$sw$nm(B) sky130_fd_pr__pfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gp vdd $side
+            dh_mos_row XPS$sw$nm(B) sky130_fd_pr__pfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gp vdd $side
             set cur [expr {$cur + $side * ($wp + 1.5)}]
         }
         # r1 switches: NMOS in a deep n-well, its PMOS partner in the well's ring; bulks at the source
@@ -522,16 +559,13 @@ proc dh_cmfb {} {
             set wn [dh_mos_width sky130_fd_pr__nfet_01v8 5 0.15 1]
             set dw [expr {$wn / 2 - 0.265 + 0.12 + 0.5 + 1.03}]
             set dxc [expr {$cur + $side * $dw}]
-            set n [mos XNS$sw$nm(A) sky130_fd_pr__nfet_01v8 [expr {$dxc - $wn / 2}] 5 0.15 1 [list $src $nm(r1)] $gn $src $side]
+            set n [dh_mos_row XNS$sw$nm(A) sky130_fd_pr__nfet_01v8 [expr {$dxc - $wn / 2}] 5 0.15 1 [list $src $nm(r1)] $gn $src $side]
             set dh [expr {[dict get $n ry] + 0.12 + 0.5 + 1.03}]
-            dh_rect dnwell [expr {$dxc - $dw}] [expr {$cy - $dh}] [expr {$dxc + $dw}] [expr {$cy + $dh}]
-            dh_rect nwell [expr {$dxc - $dw - 0.4}] [expr {$cy - $dh - 0.4}] [expr {$dxc + $dw + 0.4}] [expr {$cy + $dh + 0.4}]
-            dh_box [expr {$dxc - $dw + 1.03}] [expr {$cy - $dh + 1.03}] [expr {$dxc + $dw - 1.03}] [expr {$cy + $dh - 1.03}]
-            erase nwell
+            dh_dnw $dxc $cy $dw $dh
             set cur [expr {$dxc + $side * ($dw + 0.3)}]
             set wp [dh_mos_width sky130_fd_pr__pfet_01v8 15 0.15 1]
             set x [expr {$side < 0 ? $cur - $wp : $cur}]
-            mos XPS$sw$nm(A) sky130_fd_pr__pfet_01v8 $x 15 0.15 1 [list $src $nm(r1)] $gp $src $side
+            dh_mos_row XPS$sw$nm(A) sky130_fd_pr__pfet_01v8 $x 15 0.15 1 [list $src $nm(r1)] $gp $src $side
             set cur [expr {$cur + $side * ($wp + 5.0)}]
         }
         set edge($side) $cur
@@ -559,7 +593,7 @@ proc dh_cmfb {} {
         if {$c eq "XCA"} { set xt [expr {$x0 + 2.0}] }
         dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
         dh_via via3 $xt [expr {$ya - 1.6}]
-        riser bot $tnet $xt [expr {$ya - 1.6}]
+        dh_riser bot $tnet $xt [expr {$ya - 1.6}]
         if {$c eq "XCA"} {
             dh_rect metal2 [expr {$xt - 0.2}] [expr {$ty(cms) - 0.16}] [expr {$xt + 0.2}] [expr {$ty(cms) + 0.16}]
             dh_rect via2 [expr {$xt - 0.14}] [expr {$ty(cms) - 0.14}] [expr {$xt + 0.14}] [expr {$ty(cms) + 0.14}]
@@ -569,29 +603,17 @@ proc dh_cmfb {} {
         # bottom plate: met3 riser from the plate
         set xb [expr {$side < 0 ? $x0 + $wc - 3.0 : $x0 + 3.0}]
         if {$c eq "XCA"} { set xb [expr {$x0 + $wc - 3.0}] }
-        riser bot $bnet $xb [expr {$ya + 0.5}]
+        dh_riser bot $bnet $xb [expr {$ya + 0.5}]
     }
     # cmc: over-line to under-line
     set xr [expr {$xc + 0.6}]
-    riser bot cmc $xr [expr {$ty(cmc) + 0.2}]
+    dh_riser bot cmc $xr [expr {$ty(cmc) + 0.2}]
     dh_rect metal2 [expr {$xr - 0.2}] [expr {$ty(cmc) - 0.16}] [expr {$xr + 0.2}] [expr {$ty(cmc) + 0.16}]
     dh_rect via2 [expr {$xr - 0.14}] [expr {$ty(cmc) - 0.14}] [expr {$xr + 0.14}] [expr {$ty(cmc) + 0.14}]
     set lo(top,cmc) [expr {min($lo(top,cmc), $xr)}]
     set hi(top,cmc) [expr {max($hi(top,cmc), $xr)}]
     # -- lines; ports run to the west edge
-    set xw [expr {$edge(-1) - 1.0}]
-    foreach ch {bot top} {
-        foreach net [expr {$ch eq "bot" ? $bot : $top}] {
-            if {![info exists lo($ch,$net)]} continue
-            set y [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
-            set x0 [expr {$net in $ports ? $xw : $lo($ch,$net) - 0.2}]
-            dh_rect metal2 $x0 [expr {$y - 0.16}] [expr {$hi($ch,$net) + 0.2}] [expr {$y + 0.16}]
-        }
-    }
-    foreach p {vdd vss op on vcm vcmb cmc s1 s1b s2 s2b} {
-        set y [expr {[info exists by($p)] && $p ni {s1 s1b s2 s2b} ? $by($p) : $ty($p)}]
-        dh_port $p metal2 $xw [expr {$y - 0.16}] [expr {$xw + 0.4}] [expr {$y + 0.16}]
-    }
+    dh_lines $bot $top $ports [expr {$edge(-1) - 1.0}]
 }
 
 proc dh_opamp {} {
