@@ -351,7 +351,7 @@ proc dh_caps {} {
     # from 0.395 to 15.665, the bottom plate's met4 strip at 17.02 to 17.5; east units are flipped
     set uw 17.52
     set uh 16.06
-    # channels: met4 tracks 1.42 wide (a via4 landing) at a 3 um pitch (coupling between top-plate
+    # channels: met4 tracks 0.6 wide, 1.42 at a via4 landing, at a 3 um pitch (coupling between top-plate
     # nets); met2 tracks 0.5 wide at 0.9; 1.34 um of the capm's clearance to other met3 below each row
     set tp4 3.0
     set tp2 0.9
@@ -433,13 +433,26 @@ proc dh_caps {} {
         foreach n $tn($c) {
             set xt [expr {$xo + $s * (1.8 + $tp4 / 2 - 0.5 + $k * $tp4)}]
             # every track crosses every bus, so p and n tracks see the same crossings
-            dh_wire metal4 1.42 $xt $tlow($c,$n) $xt $ny([lindex $busorder end])
+            dh_wire metal4 0.6 $xt $tlow($c,$n) $xt $ny([lindex $busorder end])
             dh_via via4 $xt $ny($n)
             incr k
         }
     }
     foreach n $busorder {
         dh_wire metal5 1.6 [expr {$xa - $chx}] $ny($n) [expr {$xend + $chx}] $ny($n)
+    }
+    # a met3 shield (vss, joined by the ring's bridges) under each column's tracks, between them and the
+    # bottom-plate lines they cross, 1.34 um clear of the capm: without it the outputs, on csb in hold,
+    # coupled into ax (0.3 fF net), and the compensated gain error rose from 0.0016 to 0.0084 % (gain_dc
+    # at tt)
+    for {set c 0} {$c < $cols} {incr c} {
+        if {$tn($c) eq ""} continue
+        set x0 [expr {$xa + $c * $px}]
+        if {$side($c) < 0} {
+            dh_rect metal3 [expr {$x0 - $chx + 0.45}] $ya [expr {$x0 - 1.2}] [expr {$ytop - $chy}]
+        } else {
+            dh_rect metal3 [expr {$x0 + $uw + 1.2}] $ya [expr {$x0 + $uw + $chx - 0.45}] [expr {$ytop - $chy}]
+        }
     }
     # bottom-plate tracks (met2) along each channel to their met3 buses
     for {set r 1} {$r < $rows - 1} {incr r} {
