@@ -352,11 +352,12 @@ proc dh_caps {} {
     set uw 17.52
     set uh 16.06
     # channels: met4 tracks 0.6 wide, 1.42 at a via4 landing, at a 3 um pitch (coupling between top-plate
-    # nets); met2 tracks 0.5 wide at 0.9; 1.34 um of the capm's clearance to other met3 below each row
+    # nets); met2 tracks 0.5 wide at 0.9, 2.8 um over the row below (its top plates) and 1.6 under the
+    # row above
     set tp4 3.0
     set tp2 0.9
     set chx [expr {$ntop * $tp4 + 1.8}]
-    set chy [expr {$nbot * $tp2 + 1.6}]
+    set chy [expr {$nbot * $tp2 + 4.6}]
     set px [expr {$uw + $chx}]
     set py [expr {$uh + $chy}]
     # buses: met3 1.5 wide at 2.5 west (p) and east (n); met5 1.6 wide at 4.6 north
@@ -408,7 +409,7 @@ proc dh_caps {} {
                 set bk $bnet
                 if {$bnet eq "vss" && $s > 0} { set bk vss_e }
                 set k [lsearch $bn($r) $bk]
-                set yt [expr {$y0 - $chy + 1.4 + $tp2 / 2 + $k * $tp2}]
+                set yt [expr {$y0 - $chy + 3.0 + $tp2 / 2 + $k * $tp2}]
                 set xs [expr {$x0 + $uw / 2}]
                 dh_wire metal3 0.6 $xs $yt $xs $y0
                 dh_via via2 $xs $yt
@@ -459,7 +460,7 @@ proc dh_caps {} {
         set y0 [expr {$ya + $r * $py}]
         set k 0
         foreach n $bn($r) {
-            set yt [expr {$y0 - $chy + 1.4 + $tp2 / 2 + $k * $tp2}]
+            set yt [expr {$y0 - $chy + 3.0 + $tp2 / 2 + $k * $tp2}]
             if {$n eq "vcmi"} {
                 dh_wire metal2 0.5 $wx(vcmi) $yt $ex(vcmi) $yt
                 dh_via via2 $wx(vcmi) $yt
