@@ -2,28 +2,34 @@
 * Law: v(op) - v(on) = A*(v(mp) - v(mn)) + k*A*(v(ap) - v(an)), k = gm_aux/gm_main = 0.5.
 *   mp and ap drain into x1p, which drives the NMOS M7 whose drain is op: mp up -> x1p down -> op up.
 * Currents at tt (vbp devices are W/L multiples of the 20 uA bias diode, W/L = 20/1 in dh_bias):
-*   main tail 350 uA, aux tail 175 uA, each second-stage side 350 uA: 1.225 mA.
+*   main tail 500 uA, aux tail 250 uA, each second-stage side 350 uA: 1.45 mA.
 * Internal nodes: sm, sa (pair sources), x1p, x1n (first-stage outputs, about vgs of M7/M8),
 *   zp, zn (Cc to nulling-device node, DC = x1p/x1n: no DC current through Rz).
+* Noise (architecture, section 4): in hold the first stage gives about kT/(f Cc) times its excess
+* factor (loads, auxiliary pair), the second stage about kT/C at the outputs. Hence a larger Cc with
+* the pair currents raised to keep the GBW, and the differential capacitor Cd across the outputs.
 .subckt dh_opamp vdd vss mp mn ap an op on cmc vbp vrz
 * tails: PMOS from vbp, L = 1 like the bias diode; 1 uA per um, vsd_sat about 0.16 V at tt
-XMT sm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=700.58 ps=700.58
-XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=175 L=1 nf=1 ad=50.75 as=50.75 pd=350.58 ps=350.58
-* main pair: L = 0.5 (its gate capacitance sets the hold feedback factor); 1 uA/um, gm/Id about 13
-* at tt (moderate inversion: low vsg for headroom at 1.62 V); gm about 2.3 mS -> GBW = gm/(2 pi Cc).
-* Bulks at the common source (own n-well): no body effect on vsg.
-XM1 x1p mp sm sm sky130_fd_pr__pfet_01v8 W=175 L=0.5 nf=1 ad=50.75 as=50.75 pd=350.58 ps=350.58
-XM2 x1n mn sm sm sky130_fd_pr__pfet_01v8 W=175 L=0.5 nf=1 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMT sm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=1 nf=1 ad=145 as=145 pd=1000.58 ps=1000.58
+XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=250 L=1 nf=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
+* main pair: L = 0.5 (its gate capacitance sets the hold feedback factor); 1.25 uA/um, gm/Id about 10
+* at 125 C (moderate inversion: low vsg for headroom at 1.62 V). Bulks at the common source (own
+* n-well): no body effect on vsg. W = 200, not less: at 175 the tail kept 46 mV of saturation margin at
+* the high hold CM at ss_cold (bias_op), short of the 50 mV the vcmi window allows.
+XM1 x1p mp sm sm sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XM2 x1n mn sm sm sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 * auxiliary pair: half the main pair at half the current, same density, so k = gm_aux/gm_main = 0.5
-* by ratio; 175 uA tail gives I_aux/(2 Cc) = 27 V/us per side.
-XM3 x1p ap sa sa sky130_fd_pr__pfet_01v8 W=87.5 L=0.5 nf=1 ad=25.375 as=25.375 pd=175.58 ps=175.58
-XM4 x1n an sa sa sky130_fd_pr__pfet_01v8 W=87.5 L=0.5 nf=1 ad=25.375 as=25.375 pd=175.58 ps=175.58
-* first-stage loads, gates at cmc (CMFB): 262.5 uA each, long (L = 2) and strongly inverted,
-* gm/Id about 5 (<= 6, noise), vdsat about 0.3 V against x1 at about 0.7 V.
-XM5 x1p cmc vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM6 x1n cmc vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* second stage: NMOS common source, 350 uA, 8.75 uA/um at L = 0.5 (gm/Id about 14, gm about 5 mS
-* for the second pole at the hold load); its vgs sets x1 near 0.73 V.
+* by ratio; 250 uA tail gives I_aux/(2 Cc) = 31 V/us per side.
+XM3 x1p ap sa sa sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XM4 x1n an sa sa sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* first-stage loads, gates at cmc (CMFB): 375 uA each, long (L = 2) and strongly inverted,
+* gm/Id about 3.5 (<= 6, noise), vdsat about 0.43 V against x1 at about 0.75 V. W keeps the density of
+* dh_cmfb's diode Mcn (7.314/2 at 80 uA): W = 7.314 * 375 / 80.
+XM5 x1p cmc vss vss sky130_fd_pr__nfet_01v8 W=34.29 L=2 nf=1 ad=9.9441 as=9.9441 pd=69.16 ps=69.16
+XM6 x1n cmc vss vss sky130_fd_pr__nfet_01v8 W=34.29 L=2 nf=1 ad=9.9441 as=9.9441 pd=69.16 ps=69.16
+* second stage: NMOS common source, 350 uA, 8.75 uA/um at L = 0.5 (gm about 2.9 mS at 125 C);
+* its vgs sets x1 near 0.75 V. A 1.5 times wider and stronger second stage left the hold noise as it
+* was (noise, ff_hot): its noise at the array is set by the output capacitance, not by gm7.
 XM7 op x1p vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM8 on x1n vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * second-stage loads: PMOS from vbp, 350 uA (17.5 x the bias diode), L = 1
@@ -31,14 +37,22 @@ XM9 op vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=7
 XM10 on vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=700.58 ps=700.58
 * nulling resistors: NMOS in triode, gate vrz (dh_bias makes vrz - v(x1) track the second stage's
 * overdrive, so Rz follows 1/gm7); bulk tied to the x1 side (isolated p-well in deep n-well) so that the
-* gate needs no body-effect headroom at 1.62 V. W = 48 with Mr2 (dh_bias) W = 8: 0.61 kohm at tt (2.2/gm7),
-* 0.77 kohm at ss 1.62 V -40 C (3.1/gm7: vrz's source has 80 mV left there), zero near the second pole.
-XMZ1 x1p vrz zp x1p sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMZ2 x1n vrz zn x1n sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* Miller capacitors, MIM 39 x 39 um = 3.07 pF (>= 3 pF: hold noise); top plate on the quiet z node,
-* bottom plate (substrate parasitic) on the low-impedance output.
-XCC1 zp op sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1
-XCC2 zn on sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1
+* gate needs no body-effect headroom at 1.62 V. W = 30 with Mr2 (dh_bias) W = 8: 0.98 kohm at tt
+* (3.4/gm7), 1.24 kohm at ss 1.62 V -40 C (bias_op). With Cd the second pole sits near gm7/(2 Cd), so
+* the zero moves down to meet it: at W = 48 (2.2/gm7) the hold phase margin was 45 deg at ff_hot.
+XMZ1 x1p vrz zp x1p sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMZ2 x1n vrz zn x1n sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Miller capacitors, MIM 44.5 x 44.5 um = 3.99 pF, 1.3 x the first cut with 1.3 x the pair currents
+* (same GBW); top plate on the quiet z node, bottom plate (substrate parasitic) on the low-impedance
+* output.
+XCC1 zp op sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1
+XCC2 zn on sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1
+* differential load, 2 x 37 x 37 um = 5.5 pF across the outputs, one each way round so both outputs
+* see the same plate parasitics. It bounds the second stage's noise bandwidth (noise, ff_hot, Cs 4 pF,
+* first-cut pairs: hold part 168 uV without, 136 uV with 1.9 pF); it adds no common-mode load, so the
+* CM loops keep their margin.
+XCD1 op on sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
+XCD2 on op sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
 * start-up (thesis 3.4.2): long narrow NMOS from vdd into each first-stage output, gate at vrz.
 * In operation vgs = vrz - v(x1) is below its threshold (body effect, vsb = v(x1)): off. With the outputs
 * at the rail the pairs are cut off and the CMFB turns the loads off; x1 falls to ground, vgs = vrz and
