@@ -62,12 +62,12 @@ Vjmn mn_s cstp_s 0
 Vjap ap_s axp_s 0
 Vjan an_s axn_s 0
 * lone capacitor array: AC 1 V on the top plates cstp and axp; the current into the grounded bottom
-* plates csbp and vcmi is that of Cs(p) and Ci(p) alone (the wire loads go to node 0)
+* plates csbp and vcmi is that of Cs(p) and Ci(p) alone (parasitics go to vss, node 0)
 VCT cstc 0 DC 0 AC 1
 VCA axc 0 DC 0 AC 1
 VCSB csbc 0 0
 VCMI vcmic 0 0
-XC cstc csbc 0 0 0 0 0 0 0 0 axc 0 vcmic dh_caps
+XC cstc csbc 0 0 0 0 0 0 0 0 axc 0 vcmic 0 dh_caps
 .control
 set wr_vecnames
 set wr_singlescale
