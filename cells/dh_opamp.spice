@@ -42,17 +42,25 @@ XM10 on vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=
 * the zero moves down to meet it: at W = 48 (2.2/gm7) the hold phase margin was 45 deg at ff_hot.
 XMZ1 x1p vrz zp x1p sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMZ2 x1n vrz zn x1n sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* Miller capacitors, MIM 44.5 x 44.5 um = 3.99 pF, 1.3 x the first cut with 1.3 x the pair currents
-* (same GBW); top plate on the quiet z node, bottom plate (substrate parasitic) on the low-impedance
-* output.
-XCC1 zp op sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1
-XCC2 zn on sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 MF=1
-* differential load, 2 x 37 x 37 um = 5.5 pF across the outputs, one each way round so both outputs
-* see the same plate parasitics. It bounds the second stage's noise bandwidth (noise, ff_hot, Cs 4 pF,
-* first-cut pairs: hold part 168 uV without, 136 uV with 1.9 pF); it adds no common-mode load, so the
-* CM loops keep their margin.
-XCD1 op on sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
-XCD2 on op sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
+* Miller capacitors, four MIM units of 22.2 x 22.2 um a side = 4.0 pF (the kit's generator draws units up
+* to 30 um), 1.3 x the first cut with 1.3 x the pair currents (same GBW); top plate on the quiet z node,
+* bottom plate (substrate parasitic) on the low-impedance output.
+XCC1A zp op sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC1B zp op sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC1C zp op sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC1D zp op sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC2A zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC2B zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC2C zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCC2D zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* differential load, 5.5 pF across the outputs as four 26.1 x 26.1 um units, two each way round so both
+* outputs see the same plate parasitics. It bounds the second stage's noise bandwidth (noise, ff_hot,
+* Cs 4 pF, first-cut pairs: hold part 168 uV without, 136 uV with 1.9 pF); it adds no common-mode load,
+* so the CM loops keep their margin.
+XCD1A op on sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
+XCD1B op on sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
+XCD2A on op sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
+XCD2B on op sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
 * start-up (thesis 3.4.2): long narrow NMOS from vdd into each first-stage output, gate at vrz.
 * In operation vgs = vrz - v(x1) is below its threshold (body effect, vsb = v(x1)): off. With the outputs
 * at the rail the pairs are cut off and the CMFB turns the loads off; x1 falls to ground, vgs = vrz and

@@ -209,7 +209,7 @@ proc dh_cc_assign {groups ci ri} {
 # vcmi and vss both.
 proc dh_caps {} {
     # units a side (the schematic's counts)
-    set ns 5
+    set ns 10
     set ng 4
     set nf 4
     set ni 4
@@ -594,7 +594,247 @@ proc dh_cmfb {} {
     }
 }
 
+# The op-amp (architecture, section 7): rows of devices, each between a channel of met2 lines below it
+# (sources, drains, bulks) and one over it (gates); every terminal drops on met1 to its net's line. From
+# the bottom: the NMOS row (loads, second stage, nulling devices in deep n-wells, start-up devices), the
+# auxiliary pair and the main pair, each a common-centroid cross of unit fingers in two rows (p units on
+# one diagonal, n on the other, dummies at both ends), the PMOS row (tails, second-stage loads), and the
+# MIM row (Cc p/n side by side at the centre line, the output capacitors outside them). The n half is the
+# mirror of the p half about the centre line. Lines reach met3 trunks beside the rows: p nets west, n nets
+# east, shared nets on both sides; ports are labelled on the trunks.
 proc dh_opamp {} {
+    set tp 0.7
+    set west {x1p op zp mp ap}
+    set east {x1n on zn mn an}
+    set both {vdd vss vbp sm sa cmc vrz}
+    set ports {vdd vss mp mn ap an op on cmc vbp vrz}
+    array set lo {}
+    array set hi {}
+    array set liney {}
+    set ::dh_op_devs {}
+    # channel ch: its nets from the bottom, from y0; returns the y over its last line
+    proc chan {ch nets y0} {
+        upvar liney liney
+        set k 0
+        foreach n $nets { set liney($ch,$n) [expr {$y0 + $k * 0.7}]; incr k }
+        return [expr {$y0 + ($k - 1) * 0.7}]
+    }
+    proc note {ch net x} {
+        upvar lo lo hi hi
+        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+    }
+    # met1 drop from (x, y) to net's line in channel ch, with its via1
+    proc drop {ch net x y} {
+        upvar liney liney lo lo hi hi
+        set yl $liney($ch,$net)
+        dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+        dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+        dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+        note $ch $net $x
+    }
+    # met3 riser from y down to net's line in channel ch, with its via2
+    proc riser {ch net x y} {
+        upvar liney liney lo lo hi hi
+        set yl $liney($ch,$net)
+        dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+        dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+        dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+        note $ch $net $x
+    }
+    # half sizes (x, y) of a generated device, ring included, from a trial placement
+    proc size {device w l nf} {
+        set d [dh_mos dh_trial $device 0 0 $w $l $nf]
+        select cell dh_trial
+        delete
+        return [list [dict get $d hx] [dict get $d hy]]
+    }
+    # a device with its left edge at x, centred on the row at cy; sd: the roles of its stripes from the
+    # left; bulk: dropped from the ring's west (-1), east (1) or both (0) sides
+    proc mos {name device x cy w l nf sd gate bulk bside chb cht} {
+        upvar liney liney lo lo hi hi
+        set d [dh_mos $name $device $x [expr {$cy - 40.0}] $w $l $nf]
+        select cell $name
+        move n [format %.3fum [expr {$cy - [dict get $d cy]}]]
+        select clear
+        set d [dh_mos_geom $d $cy]
+        # a stripe narrower than 1 um is met from the row's centre
+        set sy [expr {$w < 1.0 ? [dict get $d cy] : [dict get $d sdy]}]
+        foreach xx [dict get $d sd] role $sd { drop $chb $role $xx $sy }
+        foreach s [expr {$bside == 0 ? {-1 1} : $bside}] {
+            drop $chb $bulk [expr {[dict get $d cx] + $s * [dict get $d rx]}] [dict get $d cy]
+        }
+        # each finger's gate contact rises on its own met1 to the gate line (a bar across several fingers
+        # would pass over the drains' stripes)
+        set gy [dict get $d gy]
+        set xs [dict get $d sd]
+        for {set i 0} {$i < $nf} {incr i} {
+            set xg [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            dh_rect metal1 [expr {$xg - 0.115}] [expr {$gy - 0.115}] [expr {$xg + 0.115}] [expr {$gy + 0.115}]
+            drop $cht $gate $xg $gy
+        }
+        return $d
+    }
+    # alternating roles a b a b ... a for nf fingers
+    proc alt {a b nf} {
+        set r {}
+        for {set i 0} {$i <= $nf} {incr i} { lappend r [expr {$i % 2 ? $b : $a}] }
+        return $r
+    }
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set g 1.0
+
+    # -- NMOS row: from the centre line out, loads M5/M6, second stage M7/M8, nulling devices MZ (each in
+    # its deep n-well, its p-well at x1), start-up devices MS
+    set y [chan nb {vss vdd zp zn op on x1p x1n} 0.0]
+    lassign [size $nfet 17.145 2 2] h5x h5y
+    lassign [size $nfet 20 0.5 2] h7x h7y
+    lassign [size $nfet 15 0.5 2] hzx hzy
+    lassign [size $nfet 0.42 4 1] hsx hsy
+    set hn [expr {max($h5y, $h7y, $hzy + 2.0, $hsy)}]
+    set cy [expr {$y + 1.5 + $hn}]
+    set y [chan nt {cmc vrz x1p x1n} [expr {$cy + $hn + 1.5}]]
+    foreach side {-1 1} {
+        lassign [expr {$side < 0 ? {p 5 7 Z1 S1} : {n 6 8 Z2 S2}}] s k5 k7 kz ks
+        set cur [expr {$side * 0.6}]
+        foreach {name hx w l nf sd gate} [list \
+                XM$k5 $h5x 17.145 2 2 [list vss x1$s vss] cmc \
+                XM$k7 $h7x 20 0.5 2 [list vss o$s vss] x1$s] {
+            set x [expr {$side < 0 ? $cur - 2 * $hx : $cur}]
+            mos $name $nfet $x $cy $w $l $nf $sd $gate vss $side nb nt
+            set cur [expr {$cur + $side * (2 * $hx + $g)}]
+        }
+        # MZ in a deep n-well, ringed by n-well tied to vdd by a tap on its outer side
+        set dw [expr {$hzx - 0.265 + 0.12 + 0.5 + 1.03}]
+        set cur [expr {$cur + $side * 3.0}]
+        set dxc [expr {$cur + $side * ($dw + 0.4)}]
+        set d [mos XM$kz $nfet [expr {$dxc - $hzx}] $cy 15 0.5 2 [list z$s x1$s z$s] vrz x1$s $side nb nt]
+        set dh [expr {[dict get $d ry] + 0.12 + 0.5 + 1.03}]
+        dh_rect dnwell [expr {$dxc - $dw}] [expr {$cy - $dh}] [expr {$dxc + $dw}] [expr {$cy + $dh}]
+        dh_rect nwell [expr {$dxc - $dw - 0.4}] [expr {$cy - $dh - 0.4}] [expr {$dxc + $dw + 0.4}] [expr {$cy + $dh + 0.4}]
+        dh_box [expr {$dxc - $dw + 1.03}] [expr {$cy - $dh + 1.03}] [expr {$dxc + $dw - 1.03}] [expr {$cy + $dh - 1.03}]
+        erase nwell
+        set xt [expr {$dxc + $side * ($dw - 0.315)}]
+        dh_rect nsd [expr {$xt - 0.3}] [expr {$cy - 2.0}] [expr {$xt + 0.3}] [expr {$cy + 2.0}]
+        dh_rect nsc [expr {$xt - 0.085}] [expr {$cy - 1.5}] [expr {$xt + 0.085}] [expr {$cy + 1.5}]
+        dh_rect locali [expr {$xt - 0.25}] [expr {$cy - 1.8}] [expr {$xt + 0.25}] [expr {$cy + 1.8}]
+        dh_via mcon $xt $cy 1 4
+        drop nb vdd $xt $cy
+        set cur [expr {$dxc + $side * ($dw + 0.4 + 3.0)}]
+        # start-up device: vdd to x1, gate vrz
+        set x [expr {$side < 0 ? $cur - 2 * $hsx : $cur}]
+        set sd [expr {$side < 0 ? [list vdd x1$s] : [list x1$s vdd]}]
+        mos XM$ks $nfet $x $cy 0.42 4 1 $sd vrz vss $side nb nt
+        set cur [expr {$cur + $side * (2 * $hsx + $g)}]
+        set edge($side) $cur
+    }
+
+    # -- the pairs: crosses of unit fingers (nf 2, source outside, drain in the middle), two rows each:
+    # row a: D p p n n D, row b: D n n p p D. Each device's units lie on one diagonal, so both centroids
+    # are on the centre line between the rows; the n half mirrors the p half.
+    foreach {pair tail w ga gb kp kn} {aux sa 12.5 ap an 3 4 main sm 25 mp mn 1 2} {
+        lassign [size $pfet $w 0.5 2] ux uy
+        # the units' wells abut (one well at the tail's net)
+        set pitch [expr {2 * $ux}]
+        set k 0
+        foreach row {a b} order {{D P P N N D} {D N N P P D}} {
+            set y [chan ${pair}${row}b [list $tail x1p x1n] [expr {$y + 2.5}]]
+            set cy [expr {$y + 1.5 + $uy}]
+            set y [chan ${pair}${row}t [list $ga $gb $tail] [expr {$cy + $uy + 1.5}]]
+            for {set c 0} {$c < 6} {incr c} {
+                set x [expr {($c - 3) * $pitch}]
+                set u [lindex $order $c]
+                set side [expr {$c < 3 ? -1 : 1}]
+                switch $u {
+                    P { set drn x1p; set gate $ga; set name XM${kp}_[incr k] }
+                    N { set drn x1n; set gate $gb; set name XM${kn}_[incr k] }
+                    D { set drn $tail; set gate $tail; set name XD${pair}_[incr k] }
+                }
+                mos $name $pfet $x $cy $w 0.5 2 [list $tail $drn $tail] $gate $tail $side ${pair}${row}b ${pair}${row}t
+            }
+        }
+    }
+
+    # -- PMOS row: the auxiliary tail at the centre line, the main tail in two halves beside it, the
+    # second-stage loads outside
+    set y [chan pb {vdd sm sa op on} [expr {$y + 2.5}]]
+    lassign [size $pfet 25 1 10] htx hty
+    lassign [size $pfet 25 1 14] h9x h9y
+    set cy [expr {$y + 1.5 + $hty}]
+    set y [chan pt {vbp zp op on zn} [expr {$cy + $hty + 1.5}]]
+    mos XMTA $pfet [expr {-$htx}] $cy 25 1 10 [alt vdd sa 10] vbp vdd 0 pb pt
+    foreach side {-1 1} {
+        set cur [expr {$side * $htx}]
+        set x [expr {$side < 0 ? $cur - 2 * $htx : $cur}]
+        mos XMT[expr {$side < 0 ? "a" : "b"}] $pfet $x $cy 25 1 10 [alt vdd sm 10] vbp vdd $side pb pt
+        set cur [expr {$cur + $side * 2 * $htx}]
+        set x [expr {$side < 0 ? $cur - 2 * $h9x : $cur}]
+        mos XM[expr {$side < 0 ? 9 : 10}] $pfet $x $cy 25 1 14 [alt vdd [expr {$side < 0 ? "op" : "on"}] 14] vbp vdd $side pb pt
+    }
+
+    # -- MIM rows, each over its own channel: two rows of Cc units, p and n side by side at the centre
+    # line (top plate on z), then the output capacitors' units (two each way round). Tops drop on met4
+    # then met3, bottoms on met3, to the channel under their row. Units: the kit's generator draws at most
+    # 30 um, so Cc is four 22.2 um units a side and each output capacitor two 26.1 um units.
+    set k 0
+    foreach row {{22.2 zp op zn on} {22.2 zp op zn on} {26.1 op on on op}} {
+        lassign $row u tw bw te be
+        incr k
+        if {$k > 1} { set y [chan c$k {zp op on zn} [expr {$ya + $u + 1.86 + 2.0}]] }
+        set ch [expr {$k == 1 ? "pt" : "c$k"}]
+        set ya [expr {$y + 5.0}]
+        set wu [expr {$u + 1.86}]
+        foreach side {-1 1} {
+            for {set i 0} {$i < 2} {incr i} {
+                set x0 [expr {$side < 0 ? -1.5 - ($i + 1) * $wu - $i * 3.0 : 1.5 + $i * ($wu + 3.0)}]
+                set c [expr {$k < 3 ? ($side < 0 ? "XCC1" : "XCC2") : ($side < 0 ? "XCD1" : "XCD2")}][string index ABCD [expr {$k == 2 ? $i + 2 : $i}]]
+                lassign [expr {$side < 0 ? [list $tw $bw] : [list $te $be]}] tnet bnet
+                dh_dev $c sky130_fd_pr__cap_mim_m3_1 $x0 $ya w $u l $u
+                if {$side > 0} { select cell $c; sideways; select clear }
+                set xt [expr {$side < 0 ? $x0 + 2.0 : $x0 + $wu - 2.0}]
+                dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
+                dh_via via3 $xt [expr {$ya - 1.6}]
+                riser $ch $tnet $xt [expr {$ya - 1.6}]
+                set xb [expr {$side < 0 ? $x0 + $wu - 3.0 : $x0 + 3.0}]
+                riser $ch $bnet $xb [expr {$ya + 0.5}]
+            }
+        }
+    }
+
+    # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row, then the lines out to them; an n
+    # net's trunk is the mirror of its p mate's
+    set xmax 0.0
+    foreach key [array names hi] { set xmax [expr {max($xmax, abs($hi($key)), abs($lo($key)))}] }
+    set k 0
+    foreach n [concat $both $west] { set tx($n) [expr {$xmax + 3.0 + $k * 1.4}]; incr k }
+    foreach n $east m $west { set tx($n) $tx($m) }
+    foreach n [concat $both $west $east] {
+        set xs($n) [expr {$n in $west ? [list [expr {-$tx($n)}]] : ($n in $east ? [list $tx($n)] : [list [expr {-$tx($n)}] $tx($n)])}]
+    }
+    array set ty {}
+    foreach key [lsort [array names liney]] {
+        lassign [split $key ,] ch n
+        if {![info exists lo($ch,$n)]} continue
+        set yl $liney($ch,$n)
+        set x0 [expr {min($lo($ch,$n), [tcl::mathfunc::min {*}$xs($n)])}]
+        set x1 [expr {max($hi($ch,$n), [tcl::mathfunc::max {*}$xs($n)])}]
+        dh_rect metal2 [expr {$x0 - 0.3}] [expr {$yl - 0.16}] [expr {$x1 + 0.3}] [expr {$yl + 0.16}]
+        foreach xv $xs($n) {
+            dh_rect metal3 [expr {$xv - 0.3}] [expr {$yl - 0.3}] [expr {$xv + 0.3}] [expr {$yl + 0.3}]
+            dh_rect via2 [expr {$xv - 0.14}] [expr {$yl - 0.14}] [expr {$xv + 0.14}] [expr {$yl + 0.14}]
+            lappend ty($n,$xv) $yl
+        }
+    }
+    foreach key [array names ty] {
+        lassign [split $key ,] n xv
+        set ys [lsort -real $ty($key)]
+        set y0 [expr {[lindex $ys 0] - 1.0}]
+        dh_rect metal3 [expr {$xv - 0.3}] $y0 [expr {$xv + 0.3}] [expr {[lindex $ys end] + 0.3}]
+        if {$n in $ports && !($n in $both && $xv > 0)} {
+            dh_port $n metal3 [expr {$xv - 0.3}] $y0 [expr {$xv + 0.3}] [expr {$y0 + 0.6}]
+        }
+    }
 }
 
 proc dh_switches {} {
