@@ -1,0 +1,891 @@
+# Layout of the donner-hold core (architecture, section 7): the kit's device generators placed and wired
+# leaf by leaf, one proc a leaf, each wire drawn for its net. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Writes build/layout/<leaf>.mag and <leaf>.gds. DH_LEAVES (environment) picks leaves; default all drawn.
+# Coordinates are in um.
+
+set dh_out build/layout
+file mkdir $dh_out
+
+# -- common helpers
+# on the 5 nm grid
+proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc dh_box {x0 y0 x1 y1} {
+    box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
+        [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
+}
+
+proc dh_rect {layer x0 y0 x1 y1} {
+    dh_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# a wire of width w from (x0,y0) to (x1,y1), horizontal or vertical, ends extended by w/2
+proc dh_wire {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    dh_rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] \
+        [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
+}
+
+# via stacks: cut size and metal surround for each contact type of the kit's Magic technology
+array set dh_via_rule {
+    mcon  {0.17 locali metal1 0.08}
+    via1  {0.26 metal1 metal2 0.06}
+    via2  {0.28 metal2 metal3 0.09}
+    via3  {0.32 metal3 metal4 0.09}
+    via4  {1.18 metal4 metal5 0.12}
+}
+# one contact of the given type centred at (x,y); n x m cuts of it make a larger one
+proc dh_via {type x y {nx 1} {ny 1}} {
+    lassign $::dh_via_rule($type) c lo hi s
+    set pitch [expr {$c + 2 * $s + 0.1}]
+    set w [expr {$nx * $c + ($nx - 1) * ($pitch - $c)}]
+    set h [expr {$ny * $c + ($ny - 1) * ($pitch - $c)}]
+    set x0 [expr {$x - $w / 2.0}]
+    set y0 [expr {$y - $h / 2.0}]
+    dh_rect $lo [expr {$x0 - $s}] [expr {$y0 - $s}] [expr {$x0 + $w + $s}] [expr {$y0 + $h + $s}]
+    dh_rect $hi [expr {$x0 - $s}] [expr {$y0 - $s}] [expr {$x0 + $w + $s}] [expr {$y0 + $h + $s}]
+    dh_rect $type $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $h}]
+}
+
+# a kit device generator placed with its lower-left corner at (x,y); returns the instance name
+proc dh_dev {name device x y args} {
+    dh_box $x $y $x $y
+    magic::gencell sky130::$device $name {*}$args
+    return $name
+}
+
+# bounding box of an instance, in um: x0 y0 x1 y1
+proc dh_bbox {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return [lmap v $b {expr {$v / 200.0}}]
+}
+
+# A MOS from the kit's generator: guard ring with met1 on both sides, gate contacts on top only. Returns a
+# dict: cx cy (centre of the ring), rx (ring side from cx), sd (x of each source/drain stripe, left to
+# right), sdy (y in the stripes), gy (y of the gate contacts), gx0 gx1 (gate contacts' x span).
+# Offsets from the generator's drawing: stripes end 0.155 (nfet) or 0.18 (pfet) under the top of the
+# channel, gate contacts 0.12 or 0.14 over it.
+proc dh_mos {name device x y w l nf} {
+    # the generator puts its ring's outline at the box; (x, y) is the well's corner, 0.265 further out
+    dh_dev $name $device [expr {$x + 0.265}] [expr {$y + 0.265}] w $w l $l nf $nf guard 1 botc 0 viagl 100 viagr 100
+    lassign [dh_bbox $name] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set p [string match *pfet* $device]
+    set pitch [expr {$l + 0.29}]
+    set sd {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend sd [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
+    set gy [expr {$cy + $w / 2.0 + ($p ? 0.14 : 0.12)}]
+    set half [expr {($nf - 1) / 2.0 * $pitch + $l / 2.0 - 0.05}]
+    return [dict create cx $cx cy $cy rx [expr {($x1 - $x0) / 2.0 - 0.265}] \
+        ry [expr {($y1 - $y0) / 2.0 - 0.265}] hx [expr {($x1 - $x0) / 2.0}] hy [expr {($y1 - $y0) / 2.0}] \
+        sd $sd sdy [expr {$cy - 0.5}] gy $gy gx0 [expr {$cx - $half}] gx1 [expr {$cx + $half}]]
+}
+
+# the dict of dh_mos after the device was moved so that its centre is at y = cy
+proc dh_mos_geom {d cy} {
+    set dy [expr {$cy - [dict get $d cy]}]
+    foreach k {cy sdy gy} { dict set d $k [expr {[dict get $d $k] + $dy}] }
+    return $d
+}
+
+# width of a generated device (well included), from a trial placement
+proc dh_mos_width {device w l nf} {
+    set d [dh_mos dh_trial $device 0 0 $w $l $nf]
+    select cell dh_trial
+    delete
+    return [expr {2 * [dict get $d hx]}]
+}
+
+# -- device rows wired to lines. A leaf that uses these holds, in its own proc, arrays by and ty (the y of
+# each net's met2 line in the channel under and over its device row), lo and hi (each line's x span,
+# grown here), and cy (the row's centre). Lines are drawn by dh_lines once every drop is made.
+
+# a met1 drop from (x, y) to the net's line in channel ch (bot or top), with its via1
+proc dh_drop {ch net x y} {
+    upvar by by ty ty lo lo hi hi
+    set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+    dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+    dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+    dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+    set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+    set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+}
+
+# a met3 riser from y to the net's line in channel ch, with its via2
+proc dh_riser {ch net x y} {
+    upvar by by ty ty lo lo hi hi
+    set yl [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+    dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+    dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+    dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+    set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+    set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+}
+
+# A device of the row, its well's left edge at x, centred on cy: each source/drain stripe drops to the
+# line of its role (sd, left to right for side -1; mirrored for side 1), the guard ring's outer side to
+# the bulk's line, the gate (contacts joined on top) to its line over the row.
+proc dh_mos_row {name device x w l nf sd gate bulk side} {
+    upvar cy cy by by ty ty lo lo hi hi
+    set d [dh_mos $name $device $x [expr {$cy - 21.0}] $w $l $nf]
+    select cell $name
+    move s [format %.3fum [expr {[dict get $d cy] - $cy}]]
+    select clear
+    set d [dh_mos_geom $d $cy]
+    set xs [dict get $d sd]
+    if {$side > 0} { set sd [lreverse $sd] }
+    foreach xx $xs role $sd { dh_drop bot $role $xx [dict get $d sdy] }
+    set xb [expr {[dict get $d cx] + ($side > 0 ? 1 : -1) * [dict get $d rx]}]
+    dh_drop bot $bulk $xb [dict get $d cy]
+    set gy [dict get $d gy]
+    dh_rect metal1 [dict get $d gx0] [expr {$gy - 0.115}] [dict get $d gx1] [expr {$gy + 0.115}]
+    set gx [dict get $d cx]
+    dh_rect metal1 [expr {$gx - 0.115}] [expr {$gy - 0.115}] [expr {$gx + 0.115}] $gy
+    dh_drop top $gate $gx $gy
+    return $d
+}
+
+# The met2 lines of both channels, each over its span; a port's line runs on to x = xw, where its label
+# sits (ports in the order given; a net on both lines is labelled under the row).
+proc dh_lines {bot top ports xw} {
+    upvar by by ty ty lo lo hi hi
+    foreach ch {bot top} {
+        foreach net [expr {$ch eq "bot" ? $bot : $top}] {
+            if {![info exists lo($ch,$net)]} continue
+            set y [expr {$ch eq "bot" ? $by($net) : $ty($net)}]
+            set x0 [expr {$net in $ports ? $xw : $lo($ch,$net) - 0.2}]
+            dh_rect metal2 $x0 [expr {$y - 0.16}] [expr {$hi($ch,$net) + 0.2}] [expr {$y + 0.16}]
+        }
+    }
+    foreach p $ports {
+        set y [expr {$p in $bot ? $by($p) : $ty($p)}]
+        dh_port $p metal2 $xw [expr {$y - 0.16}] [expr {$xw + 0.4}] [expr {$y + 0.16}]
+    }
+}
+
+# A deep n-well centred at (x, y), half sizes hx, hy, with its n-well ring (0.4 um outside, 1.03 um
+# inside: nwell.5a, nwell.7). Inside the ring is an isolated p-well. The ring needs a tap: here, the
+# n-well of a PMOS drawn touching it. Other n-wells keep 4.5 um, other deep n-wells 6.3 um away.
+proc dh_dnw {x y hx hy} {
+    dh_rect dnwell [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    dh_rect nwell [expr {$x - $hx - 0.4}] [expr {$y - $hy - 0.4}] [expr {$x + $hx + 0.4}] [expr {$y + $hy + 0.4}]
+    dh_box [expr {$x - $hx + 1.03}] [expr {$y - $hy + 1.03}] [expr {$x + $hx - 1.03}] [expr {$y + $hy - 1.03}]
+    erase nwell
+}
+
+# a port label on metal: the text sits on the rectangle given, which must carry that layer
+set dh_port_index 0
+proc dh_port {net layer x0 y0 x1 y1} {
+    dh_box $x0 $y0 $x1 $y1
+    label $net c $layer
+    port make [incr ::dh_port_index]
+}
+
+proc dh_begin {cell} {
+    # drawn afresh: an old view on disk would keep its instances
+    file delete -force $cell.mag $cell.gds
+    load $cell -silent
+    set ::dh_port_index 0
+}
+
+proc dh_end {cell} {
+    select top cell
+    save $cell
+    writeall force
+    gds write $cell.gds
+    puts "dh: wrote $cell.gds"
+}
+
+# -- leaves
+# Common-centroid placement, mirror-symmetric p/n. Inner grid of ci (odd) x ri (even) units, x = -h..h,
+# y half-integers; the centre column x = 0 holds dummies. The n half of every pair of groups is the x-mirror
+# of its p half, so the layout, routing included, is symmetric about the centre line. A quad
+# (+-x, +-y) gives p the diagonal (x,y), (-x,-y) and n the other one: each group's centroid is the centre.
+# An odd count takes a triple a, b, c with x summing to zero (its mirror for n): Cs p and n still share one
+# centroid, off the centre in y by |ya + yb + yc| / n pitches (0.1 for five units). Quads are dealt by
+# distance from the centre, round-robin, so the groups interleave.
+# groups: {p-name n-name count ...}. Returns a dict "x,y2" (y2 = 2y) -> group.
+proc dh_cc_assign {groups ci ri} {
+    set hx [expr {($ci - 1) / 2}]
+    set used [dict create]
+    set cells {}
+    for {set y2 [expr {1 - $ri}]} {$y2 < $ri} {incr y2 2} {
+        for {set x -$hx} {$x <= $hx} {incr x} {
+            if {$x != 0} { lappend cells [list $x $y2] }
+        }
+    }
+    set d2 {apply {{c} {expr {4 * [lindex $c 0] ** 2 + [lindex $c 1] ** 2}}}}
+    set cells [lsort -command [list apply {{d2 a b} {expr {[{*}$d2 $a] - [{*}$d2 $b]}}} $d2] $cells]
+    set need [dict create]
+    foreach {gp gn n} $groups { dict set need $gp $n }
+    # triples for odd counts
+    foreach {gp gn n} $groups {
+        if {$n % 2 == 0} continue
+        set best {}
+        foreach a $cells {
+            foreach b $cells {
+                foreach c $cells {
+                    lassign $a xa ya; lassign $b xb yb; lassign $c xc yc
+                    if {$xa + $xb + $xc != 0} continue
+                    set six [list $a $b $c [list [expr {-$xa}] $ya] [list [expr {-$xb}] $yb] [list [expr {-$xc}] $yc]]
+                    if {[llength [lsort -unique $six]] != 6} continue
+                    set free 1
+                    foreach s $six { if {[dict exists $used [join $s ,]]} { set free 0 } }
+                    if {!$free} continue
+                    set cost [expr {1000 * abs($ya + $yb + $yc) + [{*}$d2 $a] + [{*}$d2 $b] + [{*}$d2 $c]}]
+                    if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $six] }
+                }
+            }
+        }
+        if {$best eq ""} { error "dh_cc_assign: no triple for $gp" }
+        set six [lindex $best 1]
+        foreach s [lrange $six 0 2] { dict set used [join $s ,] $gp }
+        foreach s [lrange $six 3 5] { dict set used [join $s ,] $gn }
+        dict incr need $gp -3
+    }
+    # quads, round-robin over the pairs of groups
+    set pairs {}
+    foreach {gp gn n} $groups { lappend pairs [list $gp $gn] }
+    set k 0
+    foreach c $cells {
+        lassign $c x y2
+        if {$x < 0 || $y2 < 0} continue
+        set quad [list "$x,$y2" "[expr {-$x}],[expr {-$y2}]" "[expr {-$x}],$y2" "$x,[expr {-$y2}]"]
+        set free 1
+        foreach q $quad { if {[dict exists $used $q]} { set free 0 } }
+        if {!$free} continue
+        set tries 0
+        while {[dict get $need [lindex $pairs $k 0]] < 2 && $tries <= [llength $pairs]} {
+            set k [expr {($k + 1) % [llength $pairs]}]
+            incr tries
+        }
+        lassign [lindex $pairs $k] gp gn
+        if {[dict get $need $gp] < 2} break
+        dict set used [lindex $quad 0] $gp
+        dict set used [lindex $quad 1] $gp
+        dict set used [lindex $quad 2] $gn
+        dict set used [lindex $quad 3] $gn
+        dict incr need $gp -2
+        set k [expr {($k + 1) % [llength $pairs]}]
+    }
+    dict for {g n} $need { if {$n != 0} { error "dh_cc_assign: $g short by $n units" } }
+    return $used
+}
+
+# The MIM array (architecture, section 7): equal cap_mim_m3_1 units, common-centroid for Cs p/n and for Cg
+# against Cf, the n half the mirror image of the p half about the centre line (units, channels and
+# tracks), a ring and a centre column of dummy units on vss (the substrate's net, tapped beside the array).
+# Top plates (capm, met4) reach their met4 track in the channel on the outer side of their column through
+# a met5 stub; the tracks rise to met5 buses in the north. Bottom plates (met3) drop through a met3 stub
+# to their met2 track in the channel below their row, which runs to met3 buses: p nets west, n nets east,
+# vcmi and vss both.
+proc dh_caps {} {
+    # units a side (the schematic's counts)
+    set ns 10
+    set ng 4
+    set nf 4
+    set ni 4
+    set u 15.66
+    # group: top net, bottom net
+    array set net {
+        csp {cstp csbp} csn {cstn csbn} cgp {xp cgbp} cgn {xn cgbn} cfp {xp cfop} cfn {xn cfon}
+        cip {axp vcmi} cin {axn vcmi} dum {vss vss}
+    }
+    set groups [list csp csn $ns cgp cgn $ng cfp cfn $nf cip cin $ni]
+    set total [expr {2 * ($ns + $ng + $nf + $ni)}]
+    # smallest grid, odd columns by even rows, nearly square, whose side columns hold the units and the
+    # cells an odd count leaves over
+    set best {}
+    for {set ri 2} {$ri <= 16} {incr ri 2} {
+        for {set ci [expr {$ri - 1}]} {$ci <= $ri + 3} {incr ci 2} {
+            if {($ci - 1) * $ri >= $total + 2 * (($ns % 2) + ($ni % 2) + ($ng % 2) + ($nf % 2))} {
+                lappend best [list [expr {$ci * $ri}] $ci $ri]
+            }
+        }
+    }
+    lassign [lindex [lsort -integer -index 0 $best] 0] - ci ri
+    set where [dh_cc_assign $groups $ci $ri]
+    set cols [expr {$ci + 2}]
+    set rows [expr {$ri + 2}]
+    set hc [expr {($cols - 1) / 2}]
+    # group of each unit (col c, row r), ring included; side: -1 west of the centre line, 1 east, 0 on it
+    for {set r 0} {$r < $rows} {incr r} {
+        set line {}
+        for {set c 0} {$c < $cols} {incr c} {
+            set key "[expr {$c - $hc}],[expr {2 * $r - $rows + 1}]"
+            set g($c,$r) [expr {[dict exists $where $key] ? [dict get $where $key] : "dum"}]
+            lappend line $g($c,$r)
+        }
+        puts "dh_caps: row $r: $line"
+    }
+    for {set c 0} {$c < $cols} {incr c} { set side($c) [expr {$c < $hc ? -1 : ($c > $hc ? 1 : 0)}] }
+    # nets of each column's channel (top) and each row's channel (bottom), in an order mirrored between
+    # the halves: the west half lists p before n, the east half n before p
+    set topw {cstp cstn xp xn axp axn}
+    set tope {cstn cstp xn xp axn axp}
+    set botnets {csbp csbn cgbp cgbn cfop cfon vcmi vss}
+    set ntop 0
+    for {set c 0} {$c < $cols} {incr c} {
+        set here {}
+        for {set r 0} {$r < $rows} {incr r} { lappend here [lindex $net($g($c,$r)) 0] }
+        set tn($c) [lmap n [expr {$side($c) < 0 ? $topw : $tope}] {expr {$n in $here ? $n : [continue]}}]
+        set ntop [expr {max($ntop, [llength $tn($c)])}]
+    }
+    set nbot 0
+    for {set r 1} {$r < $rows - 1} {incr r} {
+        set here {}
+        for {set c 1} {$c < $cols - 1} {incr c} {
+            if {$c != $hc} { lappend here [lindex $net($g($c,$r)) 1] }
+        }
+        set bn($r) [lmap n $botnets {expr {$n in $here ? $n : [continue]}}]
+        # vss: west and east dummies each have their own track
+        if {"vss" in $bn($r)} { lappend bn($r) vss_e }
+        set nbot [expr {max($nbot, [llength $bn($r)])}]
+    }
+    # the unit as the generator draws it (um from its lower-left): met3 plate over all of it, top met4
+    # from 0.395 to 15.665, the bottom plate's met4 strip at 17.02 to 17.5; east units are flipped
+    set uw 17.52
+    set uh 16.06
+    # channels: met4 tracks 0.6 wide, 1.42 at a via4 landing, at a 3 um pitch (coupling between top-plate
+    # nets); met2 tracks 0.5 wide at 0.9, 2.8 um over the row below (its top plates) and 1.6 under the
+    # row above
+    set tp4 3.0
+    set tp2 0.9
+    set chx [expr {$ntop * $tp4 + 1.8}]
+    set chy [expr {$nbot * $tp2 + 4.6}]
+    set px [expr {$uw + $chx}]
+    set py [expr {$uh + $chy}]
+    # buses: met3 1.5 wide at 2.5 west (p) and east (n); met5 1.6 wide at 4.6 north
+    set westb {vss vcmi cfop cgbp csbp}
+    set eastb {vss vcmi cfon cgbn csbn}
+    set xa [expr {[llength $westb] * 2.5 + 2.0 + $chx}]
+    set ya 0
+    set ytop [expr {$ya + $rows * $py}]
+    set xend [expr {$xa + $cols * $px - $chx}]
+    for {set k 0} {$k < [llength $westb]} {incr k} {
+        set wx([lindex $westb $k]) [expr {$xa - $chx - 1.5 - 2.5 * $k}]
+        set ex([lindex $eastb $k]) [expr {$xend + $chx + 1.5 + 2.5 * $k}]
+    }
+    set busorder {xp cstp axp axn cstn xn}
+    for {set k 0} {$k < 6} {incr k} { set ny([lindex $busorder $k]) [expr {$ytop + 2.0 + 4.6 * $k}] }
+    puts "dh_caps: grid $cols x $rows, pitch $px x $py"
+    # where each unit's bottom track ends (x) and each column's top track starts (y)
+    array set tlow {}
+    # units
+    for {set r 0} {$r < $rows} {incr r} {
+        set y0 [expr {$ya + $r * $py}]
+        set ym [expr {$y0 + $uh / 2}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set x0 [expr {$xa + $c * $px}]
+            lassign $net($g($c,$r)) tnet bnet
+            set name [string toupper $g($c,$r)]_${c}_$r
+            dh_dev $name sky130_fd_pr__cap_mim_m3_1 $x0 $y0 w $u l $u
+            set s [expr {$side($c) > 0 ? 1 : -1}]
+            if {$s > 0} { select cell $name; sideways; select clear }
+            # outer edge of the unit and the x of its top plate's edge (mirrored in the east)
+            set xo [expr {$s < 0 ? $x0 : $x0 + $uw}]
+            if {$tnet eq "vss"} {
+                # dummy: top tied to its own bottom strip
+                set xi [expr {$s < 0 ? $x0 + 15.0 : $x0 + 0.02}]
+                dh_rect metal4 $xi [expr {$ym - 1.0}] [expr {$xi + 2.5}] [expr {$ym + 1.0}]
+            } else {
+                set k [lsearch $tn($c) $tnet]
+                set xt [expr {$xo + $s * (1.8 + $tp4 / 2 - 0.5 + $k * $tp4)}]
+                set xv [expr {$xo + $s * 0.8}]
+                dh_rect metal4 $xv [expr {$ym - 0.8}] [expr {$xo - $s * 1.5}] [expr {$ym + 0.8}]
+                dh_via via4 $xv $ym
+                dh_wire metal5 1.6 $xt $ym $xv $ym
+                dh_via via4 $xt $ym
+                if {![info exists tlow($c,$tnet)]} { set tlow($c,$tnet) $ym }
+            }
+            set inner [expr {$c > 0 && $c < $cols - 1 && $r > 0 && $r < $rows - 1 && $c != $hc}]
+            if {$inner} {
+                # bottom plate: met3 stub to its met2 track; vss on the east side has its own track
+                set bk $bnet
+                if {$bnet eq "vss" && $s > 0} { set bk vss_e }
+                set k [lsearch $bn($r) $bk]
+                set yt [expr {$y0 - $chy + 3.0 + $tp2 / 2 + $k * $tp2}]
+                set xs [expr {$x0 + $uw / 2}]
+                dh_wire metal3 0.6 $xs $yt $xs $y0
+                dh_via via2 $xs $yt
+                # the track runs to its bus: p nets and west dummies west, n nets and east dummies
+                # east, vcmi both ways
+                if {$bnet eq "vcmi"} {
+                    set far($r,vcmi) 1
+                } elseif {[string index $bnet end] eq "p" || ($bnet eq "vss" && $s < 0)} {
+                    set far($r,$bk) [expr {[info exists far($r,$bk)] ? max($far($r,$bk), $xs) : $xs}]
+                } else {
+                    set far($r,$bk) [expr {[info exists far($r,$bk)] ? min($far($r,$bk), $xs) : $xs}]
+                }
+            }
+        }
+    }
+    # top-plate tracks (met4) up each channel to their met5 bus
+    for {set c 0} {$c < $cols} {incr c} {
+        set s [expr {$side($c) > 0 ? 1 : -1}]
+        set x0 [expr {$xa + $c * $px}]
+        set xo [expr {$s < 0 ? $x0 : $x0 + $uw}]
+        set k 0
+        foreach n $tn($c) {
+            set xt [expr {$xo + $s * (1.8 + $tp4 / 2 - 0.5 + $k * $tp4)}]
+            # every track crosses every bus, so p and n tracks see the same crossings
+            dh_wire metal4 0.6 $xt $tlow($c,$n) $xt $ny([lindex $busorder end])
+            dh_via via4 $xt $ny($n)
+            incr k
+        }
+    }
+    foreach n $busorder {
+        dh_wire metal5 1.6 [expr {$xa - $chx}] $ny($n) [expr {$xend + $chx}] $ny($n)
+    }
+    # a met3 shield (vss, joined by the ring's bridges) under each column's tracks, between them and the
+    # bottom-plate lines they cross, 1.34 um clear of the capm: without it the outputs, on csb in hold,
+    # coupled into ax (0.3 fF net), and the compensated gain error rose from 0.0016 to 0.0084 % (gain_dc
+    # at tt)
+    for {set c 0} {$c < $cols} {incr c} {
+        if {$tn($c) eq ""} continue
+        set x0 [expr {$xa + $c * $px}]
+        if {$side($c) < 0} {
+            dh_rect metal3 [expr {$x0 - $chx + 0.45}] $ya [expr {$x0 - 1.2}] [expr {$ytop - $chy}]
+        } else {
+            dh_rect metal3 [expr {$x0 + $uw + 1.2}] $ya [expr {$x0 + $uw + $chx - 0.45}] [expr {$ytop - $chy}]
+        }
+    }
+    # bottom-plate tracks (met2) along each channel to their met3 buses
+    for {set r 1} {$r < $rows - 1} {incr r} {
+        set y0 [expr {$ya + $r * $py}]
+        set k 0
+        foreach n $bn($r) {
+            set yt [expr {$y0 - $chy + 3.0 + $tp2 / 2 + $k * $tp2}]
+            if {$n eq "vcmi"} {
+                dh_wire metal2 0.5 $wx(vcmi) $yt $ex(vcmi) $yt
+                dh_via via2 $wx(vcmi) $yt
+                dh_via via2 $ex(vcmi) $yt
+            } elseif {[info exists wx($n)] && ![info exists ex($n)] || ($n eq "vss")} {
+                dh_wire metal2 0.5 $wx($n) $yt $far($r,$n) $yt
+                dh_via via2 $wx($n) $yt
+            } else {
+                set b [expr {$n eq "vss_e" ? "vss" : $n}]
+                dh_wire metal2 0.5 $far($r,$n) $yt $ex($b) $yt
+                dh_via via2 $ex($b) $yt
+            }
+            incr k
+        }
+    }
+    foreach n $westb {
+        dh_wire metal3 1.5 $wx($n) [expr {$ya - 2.0}] $wx($n) [expr {$ytop - $chy + 1.0}]
+    }
+    foreach n $eastb {
+        dh_wire metal3 1.5 $ex($n) [expr {$ya - 2.0}] $ex($n) [expr {$ytop - $chy + 1.0}]
+    }
+    # dummies: met3 bridges along the ring and the centre column, the side columns to the vss buses
+    for {set r 0} {$r < $rows} {incr r} {
+        set y0 [expr {$ya + $r * $py}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set x0 [expr {$xa + $c * $px}]
+            if {($r == 0 || $r == $rows - 1) && $c + 1 < $cols} {
+                dh_rect metal3 [expr {$x0 + $uw - 0.1}] [expr {$y0 + 6}] [expr {$x0 + $px + 0.1}] [expr {$y0 + 10}]
+            }
+            if {($c == 0 || $c == $cols - 1 || $c == $hc) && $r + 1 < $rows} {
+                dh_rect metal3 [expr {$x0 + 6.76}] [expr {$y0 + $uh - 0.1}] [expr {$x0 + 10.76}] [expr {$y0 + $py + 0.1}]
+            }
+        }
+        dh_rect metal3 $wx(vss) [expr {$y0 + 6}] [expr {$xa + 0.1}] [expr {$y0 + 10}]
+        dh_rect metal3 [expr {$xend - 0.1}] [expr {$y0 + 6}] $ex(vss) [expr {$y0 + 10}]
+    }
+    # substrate taps under the vss buses: p+ tap, li, met1, met2, met3
+    foreach x [list $wx(vss) $ex(vss)] {
+        foreach yt [list [expr {$ya + 3}] [expr {$ytop - $py + 3}]] {
+            dh_rect psd [expr {$x - 0.6}] [expr {$yt - 1.5}] [expr {$x + 0.6}] [expr {$yt + 1.5}]
+            dh_rect psc [expr {$x - 0.085}] [expr {$yt - 1.0}] [expr {$x + 0.085}] [expr {$yt + 1.0}]
+            dh_rect locali [expr {$x - 0.3}] [expr {$yt - 1.3}] [expr {$x + 0.3}] [expr {$yt + 1.3}]
+            dh_via mcon $x $yt 1 4
+            dh_via via1 $x $yt 1 3
+            dh_via via2 $x $yt 1 3
+        }
+    }
+    # ports on metal
+    foreach p {cstp csbp cstn csbn xp xn cgbp cgbn cfop cfon axp axn vcmi vss} {
+        if {[info exists ny($p)]} {
+            dh_port $p metal5 [expr {$xa - $chx}] [expr {$ny($p) - 0.8}] [expr {$xa - $chx + 1.6}] [expr {$ny($p) + 0.8}]
+        } else {
+            set x [expr {[info exists wx($p)] ? $wx($p) : $ex($p)}]
+            dh_port $p metal3 [expr {$x - 0.75}] [expr {$ya - 2.0}] [expr {$x + 0.75}] [expr {$ya - 0.5}]
+        }
+    }
+}
+
+# The switched-capacitor CMFB (architecture, section 7): sense and refresh capacitors as equal 10 um MIM
+# units in one row with Ca at the centre line, the n half the mirror of the p half; below them the gate
+# lines (met2), the device row and the source/drain lines (met2). Every device terminal drops (met1) to its
+# line; capacitor plates drop on met3. The r1 switches' NMOS sit in deep n-wells whose ring is the n-well
+# of their PMOS partner, so both bulks are the switch's low-impedance side; Mcp sits on the centre line.
+proc dh_cmfb {} {
+    set xc 80.0
+    set tp 0.7
+    # lines below the devices (from the bottom) and over them
+    set bot {vss vdd vcm vcmb op on r1p r1n r2p r2n cms cmc}
+    set top {s1 s1b s2 s2b cmc cms}
+    set ports {vdd vss op on vcm vcmb cmc s1 s1b s2 s2b}
+    set yb 2.0
+    for {set k 0} {$k < [llength $bot]} {incr k} { set by([lindex $bot $k]) [expr {$yb + $k * $tp}] }
+    set cy [expr {$yb + [llength $bot] * $tp + 22.0}]
+    set yt [expr {$cy + 22.0}]
+    # the sense node's line keeps away from the clock lines (2 um, with cmc between): 3.7 fF from s2b
+    # along the whole row moved the output CM by 17 mV (steps at tt)
+    for {set k 0} {$k < [llength $top]} {incr k} {
+        set ty([lindex $top $k]) [expr {$yt + $k * $tp + ($k >= 4 ? 2.0 : 0.0)}]
+    }
+    set ycap [expr {$yt + [llength $top] * $tp + 3.0}]
+    array set lo {}
+    array set hi {}
+    # -- devices, from the centre line outwards; each half is placed by a cursor moving away from it
+    # Mcp and Mcn keep the schematic's single fingers: the models are binned by finger width, and Mcp
+    # must track its replica in dh_bias, Mcn the op-amp's loads (fingers of 10 um moved the output CM
+    # by 17 mV, steps at tt)
+    set wmcn [dh_mos_width sky130_fd_pr__nfet_01v8 7.31 2 1]
+    set wmcp [dh_mos_width sky130_fd_pr__pfet_01v8 40 2 1]
+    dh_mos_row XMCP sky130_fd_pr__pfet_01v8 [expr {$xc - $wmcp / 2}] 40 2 1 {vdd cmc} cms vdd -1
+    dh_mos_row XMCN sky130_fd_pr__nfet_01v8 [expr {$xc + $wmcp / 2 + 0.6}] 7.31 2 1 {cmc vss} cmc vss 1
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        array set sub [list p {r1 r1p r2 r2p o op A A B C} n {r1 r1n r2 r2n o on A B B D}]
+        array set nm $sub($half)
+        set cur [expr {$xc + $side * ($wmcp / 2 + 0.6 + $wmcn + 1.5)}]
+        # r2 switches (bulks at the rails): s1 to cms, s2 to vcmb
+        foreach {sw src gn gp} {1 cms s1 s1b 2 vcmb s2 s2b} {
+            set wn [dh_mos_width sky130_fd_pr__nfet_01v8 2 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wn : $cur}]
+            dh_mos_row XNS$sw$nm(B) sky130_fd_pr__nfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gn vss $side
+            set cur [expr {$cur + $side * ($wn + 1.5)}]
+            set wp [dh_mos_width sky130_fd_pr__pfet_01v8 2 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wp : $cur}]
+            dh_mos_row XPS$sw$nm(B) sky130_fd_pr__pfet_01v8 $x 2 0.15 1 [list $src $nm(r2)] $gp vdd $side
+            set cur [expr {$cur + $side * ($wp + 1.5)}]
+        }
+        # r1 switches: NMOS in a deep n-well, its PMOS partner in the well's ring; bulks at the source
+        set cur [expr {$cur + $side * 3.2}]
+        foreach {sw src gn gp} [list 1 $nm(o) s1 s1b 2 vcm s2 s2b] {
+            set wn [dh_mos_width sky130_fd_pr__nfet_01v8 5 0.15 1]
+            set dw [expr {$wn / 2 - 0.265 + 0.12 + 0.5 + 1.03}]
+            set dxc [expr {$cur + $side * $dw}]
+            set n [dh_mos_row XNS$sw$nm(A) sky130_fd_pr__nfet_01v8 [expr {$dxc - $wn / 2}] 5 0.15 1 [list $src $nm(r1)] $gn $src $side]
+            set dh [expr {[dict get $n ry] + 0.12 + 0.5 + 1.03}]
+            dh_dnw $dxc $cy $dw $dh
+            set cur [expr {$dxc + $side * ($dw + 0.3)}]
+            set wp [dh_mos_width sky130_fd_pr__pfet_01v8 15 0.15 1]
+            set x [expr {$side < 0 ? $cur - $wp : $cur}]
+            dh_mos_row XPS$sw$nm(A) sky130_fd_pr__pfet_01v8 $x 15 0.15 1 [list $src $nm(r1)] $gp $src $side
+            set cur [expr {$cur + $side * ($wp + 5.0)}]
+        }
+        set edge($side) $cur
+    }
+    # -- capacitors: CR, CS (10 um), Ca (14 um) at the centre line; tops drop on met4 then met3
+    set wa [expr {14 + 1.86}]
+    set wu [expr {10 + 1.86}]
+    set ya [expr {$ycap + 2.0}]
+    dh_dev XCA sky130_fd_pr__cap_mim_m3_1 [expr {$xc - $wa / 2}] $ya w 14 l 14
+    set caps [list XCA [expr {$xc - $wa / 2}] cms vss 1 $wa]
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        set o [expr {$side < 0 ? "op" : "on"}]
+        set k [expr {$side < 0 ? 1 : 2}]
+        set x1 [expr {$side < 0 ? $xc - $wa / 2 - 3.0 - $wu : $xc + $wa / 2 + 3.0}]
+        set x2 [expr {$side < 0 ? $x1 - 3.0 - $wu : $x1 + $wu + 3.0}]
+        dh_dev XCS$k sky130_fd_pr__cap_mim_m3_1 $x1 $ya w 10 l 10
+        dh_dev XCR$k sky130_fd_pr__cap_mim_m3_1 $x2 $ya w 10 l 10
+        if {$side > 0} { foreach c [list XCS$k XCR$k] { select cell $c; sideways; select clear } }
+        lappend caps XCS$k $x1 cms $o $side $wu XCR$k $x2 r2$half r1$half $side $wu
+    }
+    foreach {c x0 tnet bnet side wc} $caps {
+        # top plate: met4 south out of the unit, via3 1.5 um below it (capm's clearance), met3 riser
+        set xt [expr {$side < 0 ? $x0 + 2.0 : $x0 + $wc - 2.0}]
+        if {$c eq "XCA"} { set xt [expr {$x0 + 2.0}] }
+        dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
+        dh_via via3 $xt [expr {$ya - 1.6}]
+        dh_riser bot $tnet $xt [expr {$ya - 1.6}]
+        if {$c eq "XCA"} {
+            dh_rect metal2 [expr {$xt - 0.2}] [expr {$ty(cms) - 0.16}] [expr {$xt + 0.2}] [expr {$ty(cms) + 0.16}]
+            dh_rect via2 [expr {$xt - 0.14}] [expr {$ty(cms) - 0.14}] [expr {$xt + 0.14}] [expr {$ty(cms) + 0.14}]
+            set lo(top,cms) [expr {[info exists lo(top,cms)] ? min($lo(top,cms), $xt) : $xt}]
+            set hi(top,cms) [expr {[info exists hi(top,cms)] ? max($hi(top,cms), $xt) : $xt}]
+        }
+        # bottom plate: met3 riser from the plate
+        set xb [expr {$side < 0 ? $x0 + $wc - 3.0 : $x0 + 3.0}]
+        if {$c eq "XCA"} { set xb [expr {$x0 + $wc - 3.0}] }
+        dh_riser bot $bnet $xb [expr {$ya + 0.5}]
+    }
+    # cmc: over-line to under-line
+    set xr [expr {$xc + 0.6}]
+    dh_riser bot cmc $xr [expr {$ty(cmc) + 0.2}]
+    dh_rect metal2 [expr {$xr - 0.2}] [expr {$ty(cmc) - 0.16}] [expr {$xr + 0.2}] [expr {$ty(cmc) + 0.16}]
+    dh_rect via2 [expr {$xr - 0.14}] [expr {$ty(cmc) - 0.14}] [expr {$xr + 0.14}] [expr {$ty(cmc) + 0.14}]
+    set lo(top,cmc) [expr {min($lo(top,cmc), $xr)}]
+    set hi(top,cmc) [expr {max($hi(top,cmc), $xr)}]
+    # -- lines; ports run to the west edge
+    dh_lines $bot $top $ports [expr {$edge(-1) - 1.0}]
+}
+
+# The op-amp (architecture, section 7): rows of devices, each between a channel of met2 lines below it
+# (sources, drains, bulks) and one over it (gates); every terminal drops on met1 to its net's line. From
+# the bottom: the NMOS row (loads, second stage, nulling devices in deep n-wells, start-up devices), the
+# auxiliary pair and the main pair, each a common-centroid cross of unit fingers in two rows (p units on
+# one diagonal, n on the other, dummies at both ends), the PMOS row (tails, second-stage loads), and the
+# MIM row (Cc p/n side by side at the centre line, the output capacitors outside them). The n half is the
+# mirror of the p half about the centre line. Lines reach met3 trunks beside the rows: p nets west, n nets
+# east, shared nets on both sides; ports are labelled on the trunks.
+proc dh_opamp {} {
+    set tp 0.7
+    set west {x1p op zp mp ap}
+    set east {x1n on zn mn an}
+    set both {vdd vss vbp sm sa cmc vrz}
+    set ports {vdd vss mp mn ap an op on cmc vbp vrz}
+    array set lo {}
+    array set hi {}
+    array set liney {}
+    set ::dh_op_devs {}
+    # channel ch: its nets from the bottom, from y0; returns the y over its last line
+    proc chan {ch nets y0} {
+        upvar liney liney
+        set k 0
+        foreach n $nets { set liney($ch,$n) [expr {$y0 + $k * 0.7}]; incr k }
+        return [expr {$y0 + ($k - 1) * 0.7}]
+    }
+    proc note {ch net x} {
+        upvar lo lo hi hi
+        set lo($ch,$net) [expr {[info exists lo($ch,$net)] ? min($lo($ch,$net), $x) : $x}]
+        set hi($ch,$net) [expr {[info exists hi($ch,$net)] ? max($hi($ch,$net), $x) : $x}]
+    }
+    # met1 drop from (x, y) to net's line in channel ch, with its via1
+    proc drop {ch net x y} {
+        upvar liney liney lo lo hi hi
+        set yl $liney($ch,$net)
+        dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+        dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+        dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+        note $ch $net $x
+    }
+    # met3 riser from y down to net's line in channel ch, with its via2
+    proc riser {ch net x y} {
+        upvar liney liney lo lo hi hi
+        set yl $liney($ch,$net)
+        dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+        dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+        dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+        note $ch $net $x
+    }
+    # half sizes (x, y) of a generated device, ring included, from a trial placement
+    proc size {device w l nf} {
+        set d [dh_mos dh_trial $device 0 0 $w $l $nf]
+        select cell dh_trial
+        delete
+        return [list [dict get $d hx] [dict get $d hy]]
+    }
+    # a device with its left edge at x, centred on the row at cy; sd: the roles of its stripes from the
+    # left; bulk: dropped from the ring's west (-1), east (1) or both (0) sides
+    proc mos {name device x cy w l nf sd gate bulk bside chb cht} {
+        upvar liney liney lo lo hi hi
+        set d [dh_mos $name $device $x [expr {$cy - 40.0}] $w $l $nf]
+        select cell $name
+        move n [format %.3fum [expr {$cy - [dict get $d cy]}]]
+        select clear
+        set d [dh_mos_geom $d $cy]
+        # a stripe narrower than 1 um is met from the row's centre
+        set sy [expr {$w < 1.0 ? [dict get $d cy] : [dict get $d sdy]}]
+        foreach xx [dict get $d sd] role $sd { drop $chb $role $xx $sy }
+        foreach s [expr {$bside == 0 ? {-1 1} : $bside}] {
+            drop $chb $bulk [expr {[dict get $d cx] + $s * [dict get $d rx]}] [dict get $d cy]
+        }
+        # each finger's gate contact rises on its own met1 to the gate line (a bar across several fingers
+        # would pass over the drains' stripes)
+        set gy [dict get $d gy]
+        set xs [dict get $d sd]
+        for {set i 0} {$i < $nf} {incr i} {
+            set xg [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            dh_rect metal1 [expr {$xg - 0.115}] [expr {$gy - 0.115}] [expr {$xg + 0.115}] [expr {$gy + 0.115}]
+            drop $cht $gate $xg $gy
+        }
+        return $d
+    }
+    # alternating roles a b a b ... a for nf fingers
+    proc alt {a b nf} {
+        set r {}
+        for {set i 0} {$i <= $nf} {incr i} { lappend r [expr {$i % 2 ? $b : $a}] }
+        return $r
+    }
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set g 1.0
+
+    # -- NMOS row: from the centre line out, loads M5/M6, second stage M7/M8, nulling devices MZ (each in
+    # its deep n-well, its p-well at x1), start-up devices MS
+    set y [chan nb {vss vdd zp zn op on x1p x1n} 0.0]
+    lassign [size $nfet 17.145 2 2] h5x h5y
+    lassign [size $nfet 20 0.5 2] h7x h7y
+    lassign [size $nfet 15 0.5 2] hzx hzy
+    lassign [size $nfet 0.42 4 1] hsx hsy
+    set hn [expr {max($h5y, $h7y, $hzy + 2.0, $hsy)}]
+    set cy [expr {$y + 1.5 + $hn}]
+    set y [chan nt {cmc vrz x1p x1n} [expr {$cy + $hn + 1.5}]]
+    foreach side {-1 1} {
+        lassign [expr {$side < 0 ? {p 5 7 Z1 S1} : {n 6 8 Z2 S2}}] s k5 k7 kz ks
+        set cur [expr {$side * 0.6}]
+        foreach {name hx w l nf sd gate} [list \
+                XM$k5 $h5x 17.145 2 2 [list vss x1$s vss] cmc \
+                XM$k7 $h7x 20 0.5 2 [list vss o$s vss] x1$s] {
+            set x [expr {$side < 0 ? $cur - 2 * $hx : $cur}]
+            mos $name $nfet $x $cy $w $l $nf $sd $gate vss $side nb nt
+            set cur [expr {$cur + $side * (2 * $hx + $g)}]
+        }
+        # MZ in a deep n-well, ringed by n-well tied to vdd by a tap on its outer side
+        set dw [expr {$hzx - 0.265 + 0.12 + 0.5 + 1.03}]
+        set cur [expr {$cur + $side * 3.0}]
+        set dxc [expr {$cur + $side * ($dw + 0.4)}]
+        set d [mos XM$kz $nfet [expr {$dxc - $hzx}] $cy 15 0.5 2 [list z$s x1$s z$s] vrz x1$s $side nb nt]
+        set dh [expr {[dict get $d ry] + 0.12 + 0.5 + 1.03}]
+        dh_rect dnwell [expr {$dxc - $dw}] [expr {$cy - $dh}] [expr {$dxc + $dw}] [expr {$cy + $dh}]
+        dh_rect nwell [expr {$dxc - $dw - 0.4}] [expr {$cy - $dh - 0.4}] [expr {$dxc + $dw + 0.4}] [expr {$cy + $dh + 0.4}]
+        dh_box [expr {$dxc - $dw + 1.03}] [expr {$cy - $dh + 1.03}] [expr {$dxc + $dw - 1.03}] [expr {$cy + $dh - 1.03}]
+        erase nwell
+        set xt [expr {$dxc + $side * ($dw - 0.315)}]
+        dh_rect nsd [expr {$xt - 0.3}] [expr {$cy - 2.0}] [expr {$xt + 0.3}] [expr {$cy + 2.0}]
+        dh_rect nsc [expr {$xt - 0.085}] [expr {$cy - 1.5}] [expr {$xt + 0.085}] [expr {$cy + 1.5}]
+        dh_rect locali [expr {$xt - 0.25}] [expr {$cy - 1.8}] [expr {$xt + 0.25}] [expr {$cy + 1.8}]
+        dh_via mcon $xt $cy 1 4
+        drop nb vdd $xt $cy
+        set cur [expr {$dxc + $side * ($dw + 0.4 + 3.0)}]
+        # start-up device: vdd to x1, gate vrz
+        set x [expr {$side < 0 ? $cur - 2 * $hsx : $cur}]
+        set sd [expr {$side < 0 ? [list vdd x1$s] : [list x1$s vdd]}]
+        mos XM$ks $nfet $x $cy 0.42 4 1 $sd vrz vss $side nb nt
+        set cur [expr {$cur + $side * (2 * $hsx + $g)}]
+        set edge($side) $cur
+    }
+
+    # -- the pairs: crosses of unit fingers (nf 2, source outside, drain in the middle), two rows each:
+    # row a: D p p n n D, row b: D n n p p D. Each device's units lie on one diagonal, so both centroids
+    # are on the centre line between the rows; the n half mirrors the p half.
+    foreach {pair tail w ga gb kp kn} {aux sa 12.5 ap an 3 4 main sm 25 mp mn 1 2} {
+        lassign [size $pfet $w 0.5 2] ux uy
+        # the units' wells abut (one well at the tail's net)
+        set pitch [expr {2 * $ux}]
+        set k 0
+        foreach row {a b} order {{D P P N N D} {D N N P P D}} {
+            set y [chan ${pair}${row}b [list $tail x1p x1n] [expr {$y + 2.5}]]
+            set cy [expr {$y + 1.5 + $uy}]
+            set y [chan ${pair}${row}t [list $ga $gb $tail] [expr {$cy + $uy + 1.5}]]
+            for {set c 0} {$c < 6} {incr c} {
+                set x [expr {($c - 3) * $pitch}]
+                set u [lindex $order $c]
+                set side [expr {$c < 3 ? -1 : 1}]
+                switch $u {
+                    P { set drn x1p; set gate $ga; set name XM${kp}_[incr k] }
+                    N { set drn x1n; set gate $gb; set name XM${kn}_[incr k] }
+                    D { set drn $tail; set gate $tail; set name XD${pair}_[incr k] }
+                }
+                mos $name $pfet $x $cy $w 0.5 2 [list $tail $drn $tail] $gate $tail $side ${pair}${row}b ${pair}${row}t
+            }
+        }
+    }
+
+    # -- PMOS row: the auxiliary tail at the centre line, the main tail in two halves beside it, the
+    # second-stage loads outside
+    set y [chan pb {vdd sm sa op on} [expr {$y + 2.5}]]
+    lassign [size $pfet 25 1 10] htx hty
+    lassign [size $pfet 25 1 14] h9x h9y
+    set cy [expr {$y + 1.5 + $hty}]
+    set y [chan pt {vbp zp op on zn} [expr {$cy + $hty + 1.5}]]
+    mos XMTA $pfet [expr {-$htx}] $cy 25 1 10 [alt vdd sa 10] vbp vdd 0 pb pt
+    foreach side {-1 1} {
+        set cur [expr {$side * $htx}]
+        set x [expr {$side < 0 ? $cur - 2 * $htx : $cur}]
+        mos XMT[expr {$side < 0 ? "a" : "b"}] $pfet $x $cy 25 1 10 [alt vdd sm 10] vbp vdd $side pb pt
+        set cur [expr {$cur + $side * 2 * $htx}]
+        set x [expr {$side < 0 ? $cur - 2 * $h9x : $cur}]
+        mos XM[expr {$side < 0 ? 9 : 10}] $pfet $x $cy 25 1 14 [alt vdd [expr {$side < 0 ? "op" : "on"}] 14] vbp vdd $side pb pt
+    }
+
+    # -- MIM rows, each over its own channel: two rows of Cc units, p and n side by side at the centre
+    # line (top plate on z), then the output capacitors' units (two each way round). Tops drop on met4
+    # then met3, bottoms on met3, to the channel under their row. Units: the kit's generator draws at most
+    # 30 um, so Cc is four 22.2 um units a side and each output capacitor two 26.1 um units.
+    set k 0
+    foreach row {{22.2 zp op zn on} {22.2 zp op zn on} {26.1 op on on op}} {
+        lassign $row u tw bw te be
+        incr k
+        if {$k > 1} { set y [chan c$k {zp op on zn} [expr {$ya + $u + 1.86 + 2.0}]] }
+        set ch [expr {$k == 1 ? "pt" : "c$k"}]
+        set ya [expr {$y + 5.0}]
+        set wu [expr {$u + 1.86}]
+        foreach side {-1 1} {
+            for {set i 0} {$i < 2} {incr i} {
+                set x0 [expr {$side < 0 ? -1.5 - ($i + 1) * $wu - $i * 3.0 : 1.5 + $i * ($wu + 3.0)}]
+                set c [expr {$k < 3 ? ($side < 0 ? "XCC1" : "XCC2") : ($side < 0 ? "XCD1" : "XCD2")}][string index ABCD [expr {$k == 2 ? $i + 2 : $i}]]
+                lassign [expr {$side < 0 ? [list $tw $bw] : [list $te $be]}] tnet bnet
+                dh_dev $c sky130_fd_pr__cap_mim_m3_1 $x0 $ya w $u l $u
+                if {$side > 0} { select cell $c; sideways; select clear }
+                set xt [expr {$side < 0 ? $x0 + 2.0 : $x0 + $wu - 2.0}]
+                dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
+                dh_via via3 $xt [expr {$ya - 1.6}]
+                riser $ch $tnet $xt [expr {$ya - 1.6}]
+                set xb [expr {$side < 0 ? $x0 + $wu - 3.0 : $x0 + 3.0}]
+                riser $ch $bnet $xb [expr {$ya + 0.5}]
+            }
+        }
+    }
+
+    # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row, then the lines out to them; an n
+    # net's trunk is the mirror of its p mate's
+    set xmax 0.0
+    foreach key [array names hi] { set xmax [expr {max($xmax, abs($hi($key)), abs($lo($key)))}] }
+    set k 0
+    foreach n [concat $both $west] { set tx($n) [expr {$xmax + 3.0 + $k * 1.4}]; incr k }
+    foreach n $east m $west { set tx($n) $tx($m) }
+    foreach n [concat $both $west $east] {
+        set xs($n) [expr {$n in $west ? [list [expr {-$tx($n)}]] : ($n in $east ? [list $tx($n)] : [list [expr {-$tx($n)}] $tx($n)])}]
+    }
+    array set ty {}
+    foreach key [lsort [array names liney]] {
+        lassign [split $key ,] ch n
+        if {![info exists lo($ch,$n)]} continue
+        set yl $liney($ch,$n)
+        set x0 [expr {min($lo($ch,$n), [tcl::mathfunc::min {*}$xs($n)])}]
+        set x1 [expr {max($hi($ch,$n), [tcl::mathfunc::max {*}$xs($n)])}]
+        dh_rect metal2 [expr {$x0 - 0.3}] [expr {$yl - 0.16}] [expr {$x1 + 0.3}] [expr {$yl + 0.16}]
+        foreach xv $xs($n) {
+            dh_rect metal3 [expr {$xv - 0.3}] [expr {$yl - 0.3}] [expr {$xv + 0.3}] [expr {$yl + 0.3}]
+            dh_rect via2 [expr {$xv - 0.14}] [expr {$yl - 0.14}] [expr {$xv + 0.14}] [expr {$yl + 0.14}]
+            lappend ty($n,$xv) $yl
+        }
+    }
+    foreach key [array names ty] {
+        lassign [split $key ,] n xv
+        set ys [lsort -real $ty($key)]
+        set y0 [expr {[lindex $ys 0] - 1.0}]
+        dh_rect metal3 [expr {$xv - 0.3}] $y0 [expr {$xv + 0.3}] [expr {[lindex $ys end] + 0.3}]
+        if {$n in $ports && !($n in $both && $xv > 0)} {
+            dh_port $n metal3 [expr {$xv - 0.3}] $y0 [expr {$xv + 0.3}] [expr {$y0 + 0.6}]
+        }
+    }
+}
+
+proc dh_switches {} {
+}
+
+# -- main
+set dh_all {dh_caps dh_cmfb dh_opamp dh_switches}
+set dh_leaves $dh_all
+if {[info exists env(DH_LEAVES)] && $env(DH_LEAVES) ne ""} { set dh_leaves $env(DH_LEAVES) }
+cd $dh_out
+catch {cellname delete (UNNAMED)}
+foreach leaf $dh_leaves {
+    if {[string trim [info body $leaf]] eq ""} { puts "dh: $leaf not drawn yet"; continue }
+    dh_begin $leaf
+    $leaf
+    dh_end $leaf
+}
+quit -noprompt
