@@ -681,6 +681,26 @@ proc dh_opamp {} {
         for {set i 0} {$i <= $nf} {incr i} { lappend r [expr {$i % 2 ? $b : $a}] }
         return $r
     }
+    # an n-tap guard ring (n-well, n+ tap, li) in bands bw wide, its outer edge at x0 y0 x1 y1; tied to
+    # vdd by an mcon and via1 at the middle of each side band, whose met2 stub runs to the vdd trunk
+    proc nring {x0 y0 x1 y1 bw ytie} {
+        upvar ties ties
+        set i [expr {($bw - 0.6) / 2.0}]
+        set c [expr {($bw - 0.17) / 2.0}]
+        foreach {a b cc d} [list $x0 $y0 $x1 [expr {$y0 + $bw}] $x0 [expr {$y1 - $bw}] $x1 $y1 \
+                $x0 $y0 [expr {$x0 + $bw}] $y1 [expr {$x1 - $bw}] $y0 $x1 $y1] {
+            dh_rect nwell $a $b $cc $d
+            dh_rect nsd [expr {$a + $i}] [expr {$b + $i}] [expr {$cc - $i}] [expr {$d - $i}]
+            dh_rect locali [expr {$a + $i}] [expr {$b + $i}] [expr {$cc - $i}] [expr {$d - $i}]
+            dh_rect nsc [expr {$a + $c}] [expr {$b + $c}] [expr {$cc - $c}] [expr {$d - $c}]
+        }
+        foreach xt [list [expr {$x0 + $bw / 2.0}] [expr {$x1 - $bw / 2.0}]] {
+            dh_via mcon $xt $ytie
+            dh_via via1 $xt $ytie
+            lappend ties [list $xt $ytie]
+        }
+    }
+    set ties {}
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set g 1.0
@@ -735,12 +755,15 @@ proc dh_opamp {} {
     # are on the centre line between the rows; the n half mirrors the p half.
     foreach {pair tail w ga gb kp kn} {aux sa 12.5 ap an 3 4 main sm 25 mp mn 1 2} {
         lassign [size $pfet $w 0.5 2] ux uy
-        # the units' wells abut (one well at the tail's net)
+        # the units' wells abut (one well at the tail's net); a guard ring on vdd encloses the cross
         set pitch [expr {2 * $ux}]
+        set yb0 [expr {$y + 4.0}]
+        set y [expr {$yb0 + 1.5}]
         set k 0
         foreach row {a b} order {{D P P N N D} {D N N P P D}} {
             set y [chan ${pair}${row}b [list $tail x1p x1n] [expr {$y + 2.5}]]
             set cy [expr {$y + 1.5 + $uy}]
+            if {$row eq "a"} { set ytie $cy }
             set y [chan ${pair}${row}t [list $ga $gb $tail] [expr {$cy + $uy + 1.5}]]
             for {set c 0} {$c < 6} {incr c} {
                 set x [expr {($c - 3) * $pitch}]
@@ -754,6 +777,10 @@ proc dh_opamp {} {
                 mos $name $pfet $x $cy $w 0.5 2 [list $tail $drn $tail] $gate $tail $side ${pair}${row}b ${pair}${row}t
             }
         }
+        set xr [expr {3 * $pitch + 1.5 + 1.5}]
+        set y [expr {$y + 2.0 + 1.5}]
+        nring [expr {-$xr}] $yb0 $xr $y 1.5 $ytie
+        set y [expr {$y + 1.0}]
     }
 
     # -- PMOS row: the auxiliary tail at the centre line, the main tail in two halves beside it, the
@@ -825,6 +852,14 @@ proc dh_opamp {} {
             dh_rect via2 [expr {$xv - 0.14}] [expr {$yl - 0.14}] [expr {$xv + 0.14}] [expr {$yl + 0.14}]
             lappend ty($n,$xv) $yl
         }
+    }
+    foreach t $ties {
+        lassign $t xt yt
+        set xv [expr {$xt < 0 ? -$tx(vdd) : $tx(vdd)}]
+        dh_rect metal2 [expr {min($xt, $xv) - 0.3}] [expr {$yt - 0.16}] [expr {max($xt, $xv) + 0.3}] [expr {$yt + 0.16}]
+        dh_rect metal3 [expr {$xv - 0.3}] [expr {$yt - 0.3}] [expr {$xv + 0.3}] [expr {$yt + 0.3}]
+        dh_rect via2 [expr {$xv - 0.14}] [expr {$yt - 0.14}] [expr {$xv + 0.14}] [expr {$yt + 0.14}]
+        lappend ty(vdd,$xv) $yt
     }
     foreach key [array names ty] {
         lassign [split $key ,] n xv
