@@ -46,6 +46,10 @@ def main():
     if temp is None:
         withhold("SIGNOFF_TEMP is not set: the bench's temperature is unknown")
     op = table(os.path.join(d, "noise_op.txt"))
+    need_op = [f"op_{c}_{n}_mv" for c in "hs" for n in ("mp", "mn", "outp", "outn")]
+    missing = [n for n in need_op if n not in op]
+    if missing:
+        withhold(f"noise_op.txt lacks {', '.join(missing)}")
     for name, val in op.items():
         lim = 20 if name.endswith(("mp_mv", "mn_mv")) else 25
         if abs(val) > lim:
@@ -78,6 +82,8 @@ def main():
     print(f"noise_hold_at_outputs_uv = {p['hold_out_v'] * 1e6:.6g}")
     print(f"noise_ci_ktc_uv = {ci_ktc * 1e6:.6g}")
     print(f"noise_ph1_over_ci_ktc = {parts['noise_ph1_uv'] / ci_ktc:.4g}")
+    if parts["noise_ph1_uv"] < ci_ktc:
+        print("note: the ph1 part is below Ci's kT/C, which it should hold: a finding to explain")
     print(f"noise_f = {f:.6g}")
     print(f"noise_k_over_f = {k_over_f:.6g}")
     print(f"noise_cs_pf = {cs * 1e12:.6g}")
