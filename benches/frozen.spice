@@ -34,9 +34,9 @@ Lhcstp cstp hcstp 1e10
 Lhcstn cstn hcstn 1e10
 * prediction summing nodes x and the Ci plates ax (joined in sample): reset to vcmi with Cg and Cf at vcm,
 * then charge balance: v(x) = vcmi + [Cg (v(cgb) - vcm) + Cf (v(cfo) - vcm)] / (Cg + Cf + Ci),
-* Cg = Cf = Ci = 2 pF. In hold x is reset and ax keeps vcmi (no input: nothing predicted).
-Bhxp hxp 0 V = v(vcmi) + (v(cgbp) - v(vcm) + v(cfop) - v(vcm)) / 3
-Bhxn hxn 0 V = v(vcmi) + (v(cgbn) - v(vcm) + v(cfon) - v(vcm)) / 3
+* Cg = Cf = 2 pF, Ci = 3 pF. In hold x is reset and ax keeps vcmi (no input: nothing predicted).
+Bhxp hxp 0 V = v(vcmi) + (v(cgbp) - v(vcm) + v(cfop) - v(vcm)) * 2 / 7
+Bhxn hxn 0 V = v(vcmi) + (v(cgbn) - v(vcm) + v(cfon) - v(vcm)) * 2 / 7
 Lhxp  xp  hxp 1e10
 Lhxn  xn  hxn 1e10
 Lhaxp axp hxp 1e10

@@ -1,5 +1,5 @@
 * dh_opamp: two-stage, four-input Miller op-amp (PMOS main and auxiliary pairs), donner-hold.
-* Law: v(op) - v(on) = A*(v(mp) - v(mn)) + k*A*(v(ap) - v(an)), k = gm_aux/gm_main = 0.5.
+* Law: v(op) - v(on) = A*(v(mp) - v(mn)) + k*A*(v(ap) - v(an)), k = gm_aux/gm_main = 0.46.
 *   mp and ap drain into x1p, which drives the NMOS M7 whose drain is op: mp up -> x1p down -> op up.
 * Currents at tt (vbp devices are W/L multiples of the 20 uA bias diode, W/L = 20/1 in dh_bias):
 *   main tail 500 uA, aux tail 250 uA, each second-stage side 350 uA: 1.45 mA.
@@ -12,14 +12,15 @@
 * tails: PMOS from vbp, L = 1 like the bias diode; 1 uA per um, vsd_sat about 0.16 V at tt
 XMT sm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=1 nf=1 ad=145 as=145 pd=1000.58 ps=1000.58
 XMTA sa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=250 L=1 nf=1 ad=72.5 as=72.5 pd=500.58 ps=500.58
-* main pair: L = 0.5 (its gate capacitance sets the hold feedback factor); 1.25 uA/um, gm/Id about 10
-* at 125 C (moderate inversion: low vsg for headroom at 1.62 V). Bulks at the common source (own
-* n-well): no body effect on vsg. W = 200, not less: at 175 the tail kept 46 mV of saturation margin at
-* the high hold CM at ss_cold (bias_op), short of the 50 mV the vcmi window allows.
-XM1 x1p mp sm sm sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XM2 x1n mn sm sm sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-* auxiliary pair: half the main pair at half the current, same density, so k = gm_aux/gm_main = 0.5
-* by ratio; 250 uA tail gives I_aux/(2 Cc) = 31 V/us per side.
+* main pair: L = 0.35, W/L = 400 as at 200/0.5 (the same vsg: tail margin 55 mV at the high hold CM at
+* ss_cold, bias_op), half the gate area: f 0.68 -> 0.79 at ff_hot with Cs = 2.5 pF (noise). 1.25 uA/um
+* at W/L 400: moderate inversion, low vsg for headroom at 1.62 V. Bulks at the common source (own
+* n-well): no body effect on vsg. 160/0.4 gave f = 0.76 and 141 uV (noise, ff_hot).
+XM1 x1p mp sm sm sky130_fd_pr__pfet_01v8 W=140 L=0.35 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XM2 x1n mn sm sm sky130_fd_pr__pfet_01v8 W=140 L=0.35 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+* auxiliary pair: half the main pair's W/L at half the current (L = 0.5, the vcmi replica's type in
+* dh_bias): k = gm_aux/gm_main = 0.46 (a wider pair for k = 0.5 moved no row); the 250 uA tail
+* gives I_aux/(2 Cc) = 31 V/us per side.
 XM3 x1p ap sa sa sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XM4 x1n an sa sa sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 * first-stage loads, gates at cmc (CMFB): 375 uA each, long (L = 2) and strongly inverted,

@@ -286,10 +286,10 @@ proc dh_cc_assign {groups ci ri} {
 # vcmi and vss both.
 proc dh_caps {} {
     # units a side (the schematic's counts)
-    set ns 10
+    set ns 5
     set ng 4
     set nf 4
-    set ni 4
+    set ni 6
     set u 15.66
     # group: top net, bottom net
     array set net {
@@ -789,8 +789,8 @@ proc dh_opamp {} {
     # -- the pairs: crosses of unit fingers (nf 2, source outside, drain in the middle), two rows each:
     # row a: D p p n n D, row b: D n n p p D. Each device's units lie on one diagonal, so both centroids
     # are on the centre line between the rows; the n half mirrors the p half.
-    foreach {pair tail w ga gb kp kn} {aux sa 12.5 ap an 3 4 main sm 25 mp mn 1 2} {
-        lassign [size $pfet $w 0.5 2] ux uy
+    foreach {pair tail w l ga gb kp kn} {aux sa 12.5 0.5 ap an 3 4 main sm 17.5 0.35 mp mn 1 2} {
+        lassign [size $pfet $w $l 2] ux uy
         # the units' wells abut (one well at the tail's net); a guard ring on vdd encloses the cross
         set pitch [expr {2 * $ux}]
         set yb0 [expr {$y + 4.0}]
@@ -810,7 +810,7 @@ proc dh_opamp {} {
                     N { set drn x1n; set gate $gb; set name XM${kn}_[incr k] }
                     D { set drn $tail; set gate $tail; set name XD${pair}_[incr k] }
                 }
-                mos $name $pfet $x $cy $w 0.5 2 [list $tail $drn $tail] $gate $tail $side ${pair}${row}b ${pair}${row}t
+                mos $name $pfet $x $cy $w $l 2 [list $tail $drn $tail] $gate $tail $side ${pair}${row}b ${pair}${row}t
             }
         }
         set xr [expr {3 * $pitch + 1.5 + 1.5}]
