@@ -454,6 +454,20 @@ proc dh_caps {} {
         } else {
             dh_rect metal3 [expr {$x0 + $uw + 1.2}] $ya [expr {$x0 + $uw + $chx - 0.45}] [expr {$ytop - $chy}]
         }
+        # but not under the cst tracks: there the shield was load on the main input (170 fF a side with
+        # it, 113 without), which lowers f; noise 136.1 -> 135.3 uV at ff_hot for gain error 0.0021 ->
+        # 0.0026 % at tt (noise, gain_dc)
+        set s [expr {$side($c) > 0 ? 1 : -1}]
+        set xo [expr {$s < 0 ? $x0 : $x0 + $uw}]
+        set k 0
+        foreach n $tn($c) {
+            if {$n in {cstp cstn}} {
+                set xt [expr {$xo + $s * (1.8 + $tp4 / 2 - 0.5 + $k * $tp4)}]
+                dh_box [expr {$xt - 0.9}] [expr {$ya + $uh + 0.5}] [expr {$xt + 0.9}] [expr {$ytop - $py - 0.5}]
+                erase metal3
+            }
+            incr k
+        }
     }
     # bottom-plate tracks (met2) along each channel to their met3 buses
     for {set r 1} {$r < $rows - 1} {incr r} {
