@@ -4,8 +4,9 @@
 #                                           Matplotlib first: scripts/plot_python.sh)
 #   make corners VDD=1.62 TEMP=-40 [PROCESS=ss]   every bench at one corner (not a sign-off)
 #   make crossings                          the block benches at the crossings of the ranges
-#   make test                               build, the measurement scripts' tests, then `signoff run` on
-#                                           each configuration in signoff/
+#   make layout                             the drawn leaves: Magic script, then DRC, LVS, extraction
+#   make test                               build, the measurement scripts' tests, the layout, then
+#                                           `signoff run` on each configuration in signoff/
 # Generated output goes under build/ and is never committed.
 
 SHELL := /bin/bash
@@ -15,6 +16,8 @@ TEST_PYTHON ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 # only configurations (not included limits files) are run
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the drawn leaves' own configurations (kind analog)
+LEAF_CONFIGS := $(filter signoff/dh_%.toml,$(RUN_CONFIGS))
 VDD ?= 1.8
 TEMP ?= 27
 PROCESS ?= tt
@@ -45,10 +48,12 @@ crossings: build
 	signoff sim benches/crossings.toml opamp_ac bias_op switch_ron -j 2 --out build/crossings \
 	    --corner ss_lowv_cold,ff_lowv_hot,ff_lowv_cold,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 
-# The project's test: the measurement code's own tests (tests/), then sign-off on each configuration.
+# The project's test: the measurement code's own tests (tests/), the layout drawn from its script (the
+# configurations read build/layout/), then sign-off on each configuration.
 # Fails on a failed test, SIGNOFF FAIL or ERROR (SIGNOFF OPEN exits 0: everything that fails is on
 # signoff/pending).
 test: build unit
+	sh layout/run.sh
 	@test -n "$(RUN_CONFIGS)" || { echo "make test: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(RUN_CONFIGS); do \
 	    echo "== signoff run $$c"; \
@@ -59,8 +64,17 @@ test: build unit
 unit:
 	$(TEST_PYTHON) -m pytest -q tests
 
+# The drawn leaves (layout/core.tcl, Magic in batch) into build/layout/, their match and extraction, then
+# DRC, LVS and extraction of each drawn leaf through its own configuration.
+layout:
+	sh layout/run.sh
+	@rc=0; for c in $(LEAF_CONFIGS); do \
+	    echo "== signoff run $$c --only drc,lvs,pex"; \
+	    signoff run $$c --only drc,lvs,pex || rc=1; \
+	done; exit $$rc
+
 # Later steps of the specification; each stands on signoff/pending until it is built.
-layout phases sfdr:
+phases sfdr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
