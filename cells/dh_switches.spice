@@ -64,9 +64,9 @@
 * ---- helpers ----------------------------------------------------------------------------------------
 
 * Inverter, minimum length; sized by the caller.
-.subckt dh_inv in out vdd vss wn=1 wp=2
-XMN out in vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt dh_inv in out vdd vss wn=1 wp=2 l=0.15
+XMN out in vss vss sky130_fd_pr__nfet_01v8 W={wn} L={l} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={l} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dh_inv
 
 * Phase driver: in (0/vdd) -> t (true, to NMOS gates) and c (complement, to PMOS gates), skew-matched.
@@ -92,61 +92,98 @@ XMN b g  a a sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29
 XMP b gb a a sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends dh_tg
 
-* Gate-boosted NMOS switch (bootstrap), a = low-impedance side (tracked), b = the other.
-*   open (on low): Cb (t - bt) charged to vdd by MT (t) and MB0 (bt); g held at vss by MG1/MG0; the
-*     p-well nb at vss (MRW); p at vdd (MPU), so M8 is off.
-*   closing: MP1 pulls p to bt, M8 connects t to g; g rises, MB1 connects a to bt, and Cb lifts g to
-*     a + k vdd. MB0 keeps bt at vss for the first ~0.15 ns (bd, from dh_bdly), while g charges from
-*     t; released at once, bt would be pulled 0.5 V below vss by t's drop and overstress MP1 and MPU.
-*     MTW ties the p-well to a (no body effect; Vt and channel charge independent of the signal).
-*   opening (on falls): MG1/MG0 pull g down and MPU lifts p (M8 stays on only while t is above
-*     vdd + |Vtp|), MB0 pulls bt down at once, so t falls with it; MT then refills Cb from vdd.
-* Stress (switch_ron: boost_vmax_v, the largest |Vgs|, |Vgd|, |Vds| of any device here, both switches,
-* closing at vcm - 0.4 V and opening at vcm + 0.4 V): 2.06 V at ff_cold (vdd + 0.08 V), 2.04 V at
-* ff_hot (vdd + 0.06 V), 2.04 V at tt and ss_cold, 1.96 V at ss_hot: never above 1.98 + 0.1 V, but up
-* to 0.41 V over the corner's own vdd at ss_cold. Steady state no device sees more than vdd. The
-* peak is a ~0.1 ns transient on the cascode MG1 (gate at vdd) at the opening edge: g is at
-* a + k vdd (up to 3.2 V at ff_cold) and n1 drops to about vdd - Vt before MG1 conducts, so MG1 sees
-* a + k vdd - vdd + Vt plus the undershoot of n1. MGP holds n1 at vdd while closed (MG1: g - vdd).
-* MG1 is 8x MG0 so that n1 does not fall further while g is still high; a slower MG0 (0.42 um)
-* moved the peak to MB1 and MTW (their bt and nb fall at once while g is still high: 2.15 V at tt).
-* Wells: MS, MTW, MB1, MP1 in the switched p-well nb (deep n-well at vdd); MT and M8 in an n-well tied
-* to t (t is the highest node of both); MPU, MGP in wells at vdd; MRW, MB0, MG1, MG0 in the substrate.
-* Sizes: MS sets Ron (wn). MB1 2 um: charges only bt. MB0 8 um and MP1 0.5 um: bt held within
-* ~50 mV of vss while t drops at the closing edge (with MB0 4 um and MP1 1 um it dipped 0.1 to 0.45 V
-* below vss and MB0, MP1, MPU saw vdd + 0.15 V). MT 2 um: refills Cb (a few 100 mV) in the 65 to
-* 145 ns the switch is open. M8 4 um: g rises in ~0.3 ns. MG1 8 / MG0 1 um: g falls (90 to 10 %) in
-* 0.11 to 0.24 ns, its middle 0.1 to 0.21 ns after g1 / g2 cross vdd/2 (switch_ron: boost_fall_ps,
-* boost_lag_ps; the slowest at ss_hot).
+* Gate-boosted NMOS switch (bootstrap), a = low-impedance side (tracked), b = the other. Timing
+* signals from dh_bdly: ons (M8 on), gd (gate discharge, well release), bd (bottom plate, weak), bds
+* (bottom plate, strong).
+*   open: Cb (t - bt) charged to vdd by MT (t) and MB2/MB0 (bt); g at vss through MG1/MG0 and n1;
+*     the p-well nb at vss (MRW); p at vdd (MPU), so M8 is off.
+*   closing: gd falls first: MGP lifts n1 to vdd (g rises with it to about vdd - Vt through MG1).
+*     Then ons rises: MP1 pulls p to bt, M8 connects t to g. Then bd and bds fall: bt is released and
+*     MB1 lifts it to a, so Cb lifts g to a + k vdd. MTW ties the p-well to a (no body effect; Vt
+*     and channel charge independent of the signal).
+*   opening: bd rises at once: MB2 pulls bt down while M8 is still on, so t and g fall with it and g
+*     stays within Cb's voltage (about k vdd) of bt; MS and MB1 turn off on the way. About 0.3 to
+*     0.8 ns later (bds, gd, ons: after bd has passed through a delay line) MB0 holds bt, gd starts
+*     the discharge of g from about vdd and releases the well, and ons turns M8 off; MT refills Cb.
+*     Discharging g only once it has come down to Cb's voltage is what keeps MG1 within the rating:
+*     with g discharged from a + k vdd (up to 3.2 V) the cascode MG1 saw 2.035 V at ss_cold
+*     (vdd + 0.41 V), and its bulk at vss saw g itself (design review, R-1).
+* Stress (switch_ron: boost_over_vdd_mv, the largest voltage between any two terminals of any device
+* here, both switches, both edges, nine levels over the swing, minus the corner's vdd): 38 to 45 mV
+* at the five corners (quick runs, three levels). Steady state, t - bt, g - t, p - bt and n1 - vss
+* sit at exactly vdd while the switch is open, so the 50 mV is what the edges may add; what is left
+* comes from channel charge and gate-drain coupling of the timing nodes' own drivers (bd, bds, p, n1).
+* Wells: MS, MTW, MB1, MP1 in the switched p-well nb, and MG1 in a p-well tied to n1, both in deep
+* n-well at vdd; MT and M8 in an n-well tied to t (t is the highest node of both); MPU, MGP in wells at
+* vdd; MRW, MB0, MB2, MG0 in the substrate.
+* Sizes: MS sets Ron (wn). MB1 1 um: charges only bt (the g rise it paces couples into n1 and p).
+* MB2 2 um, twice MB1: bt falls in about 0.3 ns at the opening edge, against MB1 until g is low, slowly
+* enough that g follows it through M8 (8 um) within about 50 mV. MB0 8 um: holds bt within ~50 mV
+* of vss while t drops at the closing edge. MP1 0.42 um and MPU 1 um: the least channel charge
+* into p when they switch, MPU strong enough to hold p while g rises through MG1. MT 2 um: refills
+* Cb (a few 100 mV) in the 65 to 145 ns the switch is open. MG1 6 / MG0 1 um: g falls in about
+* 0.3 ns; MGP 4 um holds n1 at vdd against the coupling of g's rise through MG1's drain junction.
 * Cb: MIM, top plate (the lower parasitic) on t.
-.subckt dh_bst a b on onb bd vdd vss wn=10 wcb=15.66
+.subckt dh_bst a b ons gd bd bds vdd vss wn=10 wcb=15.66
 XMS  b  g   a   nb  sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMTW nb g   a   nb  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRW nb onb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1 bt g   a   nb  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB0 bt bd  vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRW nb gd  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1 bt g   a   nb  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 bt bd  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0 bt bds vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT  t  g   vdd t   sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8  g  p   t   t   sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPU p  on  vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 p  on  bt  nb  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMG1 g  vdd n1  vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMG0 n1 onb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGP n1 onb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8  g  p   t   t   sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPU p  ons vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 p  ons bt  nb  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG1 g  vdd n1  n1  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMG0 n1 gd  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP n1 gd  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB  t  bt  sky130_fd_pr__cap_mim_m3_1 W={wcb} L={wcb} MF=1
 Cw_bt bt vss 5f   $ wire load: Cb's bottom plate (met3) to substrate and its route
 .ends dh_bst
 
-* Release of the boosters' bottom plates: bd = NAND(on, on delayed by two small inverters). It falls
-* ~0.15 ns after on rises (bt stays at vss while g charges from t) and rises at once when on falls.
-* One per phase, shared by the p and n switches. PMOS 1 um each: a wider XP2 coupled its gate edge
-* into bd, 70 mV above vdd.
-.subckt dh_bdly on bd vdd vss
-XI1 on d1 vdd vss dh_inv wn=0.42 wp=0.84
-XI2 d1 d2 vdd vss dh_inv wn=0.42 wp=0.84
-XN1 bd on x   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 x  d2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 bd on vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 bd d2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Timing of the boosters, one per phase, shared by the p and n switches (on = g1 or g2):
+*   ox    on through two small inverters (the big driver's edge reaches no booster node directly)
+*   bd    NAND(ox, d3): rises at once when ox falls; falls after ons has risen (d3 = ons + 2 stages)
+*   bds   bd through four inverters: MB0 holds bt only after MB2 has brought it down
+*   gd    NOR(ox, bde): falls at once when ox rises; rises 5 stages after bd (bt down)
+*   ons   NAND(ob3, bdh): rises 7 stages after ox (n1 and g's lift through MG1 done first); falls
+*         7 stages after bd, so M8 stays on until bt is down and g has followed it
+* The gates that drive booster nodes are small and their loads large (XI4 4 um is load for ons, XI13
+* and XI1G L = 1 um slow ons's inputs): a 1 um or 2 um stage turning off put its channel charge and
+* gate-drain coupling on ons, gd and bd, 60 to 90 mV beyond the rails (switch_ron, ss_cold, ff_cold).
+.subckt dh_bdly on bd bds ons gd vdd vss
+XI0  on   d0   vdd vss dh_inv wn=0.42 wp=0.84
+XIX  d0   ox   vdd vss dh_inv wn=0.42 wp=0.84
+XI1  ox   d1   vdd vss dh_inv wn=0.42 wp=0.84
+XI1B d1   d1b  vdd vss dh_inv wn=0.42 wp=0.84
+XI1C d1b  d1c  vdd vss dh_inv wn=0.42 wp=0.84
+XI1D d1c  d1d  vdd vss dh_inv wn=0.42 wp=0.84
+XI1E d1d  d1e  vdd vss dh_inv wn=0.42 wp=0.84
+XI1F d1e  d1f  vdd vss dh_inv wn=0.42 wp=0.84
+XI1G d1f  ob3  vdd vss dh_inv wn=0.42 wp=0.84 l=1
+XI4  ons  d2b  vdd vss dh_inv wn=4 wp=8
+XI5  d2b  d3   vdd vss dh_inv wn=0.42 wp=0.84
+XI6  bd   bdb  vdd vss dh_inv wn=0.42 wp=0.84
+XI7  bdb  bdd  vdd vss dh_inv wn=0.42 wp=0.84
+XI8  bdd  bdc  vdd vss dh_inv wn=0.42 wp=0.84
+XI9  bdc  bds  vdd vss dh_inv wn=1 wp=2
+XI10 bds  bde  vdd vss dh_inv wn=0.42 wp=0.84
+XI11 bde  bdf  vdd vss dh_inv wn=0.42 wp=0.84
+XI12 bdf  bdg  vdd vss dh_inv wn=0.42 wp=0.84
+XI13 bdg  bdh  vdd vss dh_inv wn=0.42 wp=0.84 l=1
+XN1  bd   ox   x   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2  x    d3   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1  bd   ox   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2  bd   d3   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN5  ons  ob3  z   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN6  z    bdh  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP5  ons  ob3  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP6  ons  bdh  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3  gd   ox   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4  gd   bde  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3  y    bde  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dh_bdly
 
 * ---- the cell -----------------------------------------------------------------------------------------
@@ -164,17 +201,17 @@ XD1  ph1  g1  g1b vdd vss dh_drv wna=1.5 wpa=4.5 wnd=2 wpd=4 wnt=5 wpt=12 wnc=10
 XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2
-* booster bottom-plate release, one per phase (dh_bdly)
-XBD1 g1 bd1 vdd vss dh_bdly
-XBD2 g2 bd2 vdd vss dh_bdly
+* booster timing, one per phase (dh_bdly)
+XBD1 g1 bd1 bds1 ons1 gd1 vdd vss dh_bdly
+XBD2 g2 bd2 bds2 ons2 gd2 vdd vss dh_bdly
 * CMFB phases (s1 = ph1, s2 = ph2 with complements); load unknown here, assumed <= 100 fF
 XDS1 ph1  s1  s1b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 wpc=4.5
 XDS2 ph2  s2  s2b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 wpc=4.5
 
 * -- inp side
-XMI1P inp  csbp g1 g1b bd1 vdd vss dh_bst wn=12 wcb=17.2
+XMI1P inp  csbp ons1 gd1 bd1 bds1 vdd vss dh_bst wn=12 wcb=17.2
 XMC1P cstp g1e  vcmi vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMFAP op   csbp g2 g2b bd2 vdd vss dh_bst wn=8 wcb=14
+XMFAP op   csbp ons2 gd2 bd2 bds2 vdd vss dh_bst wn=8 wcb=14
 XMI2P inp  cgbp g1 g1b dh_tg wn=10 wp=30
 XMC2P axp  g1a  xp   vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCFP on   cfop g1 g1b dh_tg wn=10 wp=30
@@ -183,9 +220,9 @@ XRXP  xp   g2   vcmi vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87
 XRCFP vcm  cfop g2 g2b dh_tg wn=5 wp=15
 
 * -- inn side (mirror)
-XMI1N inn  csbn g1 g1b bd1 vdd vss dh_bst wn=12 wcb=17.2
+XMI1N inn  csbn ons1 gd1 bd1 bds1 vdd vss dh_bst wn=12 wcb=17.2
 XMC1N cstn g1e  vcmi vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMFAN on   csbn g2 g2b bd2 vdd vss dh_bst wn=8 wcb=14
+XMFAN on   csbn ons2 gd2 bd2 bds2 vdd vss dh_bst wn=8 wcb=14
 XMI2N inn  cgbn g1 g1b dh_tg wn=10 wp=30
 XMC2N axn  g1a  xn   vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCFN op   cfon g1 g1b dh_tg wn=10 wp=30
