@@ -5,9 +5,9 @@
 *  Mi1       NMOS, gate-boosted   ph1    inp  - csbp       150 ohm  12      (Cb 0.6 pF)
 *  Mc1       NMOS, bulk vss       ph1e   cstp - vcmi       200 ohm  14
 *  Mfa       NMOS, gate-boosted   ph2    csbp - op         300 ohm   8      (Cb 0.4 pF)
-*  Mi2       TG, bulk at inp      ph1    inp  - cgbp       500 ohm  10 / 30
+*  Mi2       NMOS, gate-boosted   ph1    inp  - cgbp       500 ohm   5      (Cb 0.29 pF)
 *  Mc2       NMOS, bulk vss       ph1a   xp   - axp        500 ohm   6
-*  Mcf       TG, bulk at on       ph1    cfop - on         500 ohm  10 / 30  (Cf(p) returns to on: DR-1)
+*  Mcf       NMOS, gate-boosted   ph1    cfop - on         500 ohm   5      (Cb 0.29 pF; Cf(p) returns to on: DR-1)
 *  Rcgb      TG, bulk at vcm      ph2    cgbp - vcm        1 kohm    5 / 15
 *  Rx        NMOS, bulk vss       ph2    xp   - vcmi       1 kohm    3
 *  Rcfo      TG, bulk at vcm      ph2    cfop - vcm        1 kohm    5 / 15
@@ -197,12 +197,14 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.1
 *    (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement fell there); the first
 *    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
 *    within ~30 ps at every corner (switch_ron: gate_skew_ps). Delay ph1 -> g1 about 130 ps (tt).
-XD1  ph1  g1  g1b vdd vss dh_drv wna=1.5 wpa=4.5 wnd=2 wpd=4 wnt=5 wpt=12 wnc=10 wpc=30
+XD1  ph1  g1  vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2
 * booster timing, one per phase (dh_bdly)
 XBD1 g1 bd1 bds1 ons1 gd1 vdd vss dh_bdly
+XBD3 g1 bd3 bds3 ons3 gd3 vdd vss dh_bdly
+XBD4 g1 bd4 bds4 ons4 gd4 vdd vss dh_bdly
 XBD2 g2 bd2 bds2 ons2 gd2 vdd vss dh_bdly
 * CMFB phases (s1 = ph1, s2 = ph2 with complements); load unknown here, assumed <= 100 fF
 XDS1 ph1  s1  s1b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 wpc=4.5
@@ -212,9 +214,9 @@ XDS2 ph2  s2  s2b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 w
 XMI1P inp  csbp ons1 gd1 bd1 bds1 vdd vss dh_bst wn=12 wcb=17.2
 XMC1P cstp g1e  vcmi vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMFAP op   csbp ons2 gd2 bd2 bds2 vdd vss dh_bst wn=8 wcb=14
-XMI2P inp  cgbp g1 g1b dh_tg wn=10 wp=30
+XMI2P inp  cgbp ons3 gd3 bd3 bds3 vdd vss dh_bst wn=5 wcb=12
 XMC2P axp  g1a  xp   vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCFP on   cfop g1 g1b dh_tg wn=10 wp=30
+XMCFP on   cfop ons4 gd4 bd4 bds4 vdd vss dh_bst wn=5 wcb=12
 XRCGP vcm  cgbp g2 g2b dh_tg wn=5 wp=15
 XRXP  xp   g2   vcmi vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRCFP vcm  cfop g2 g2b dh_tg wn=5 wp=15
@@ -223,16 +225,15 @@ XRCFP vcm  cfop g2 g2b dh_tg wn=5 wp=15
 XMI1N inn  csbn ons1 gd1 bd1 bds1 vdd vss dh_bst wn=12 wcb=17.2
 XMC1N cstn g1e  vcmi vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMFAN on   csbn ons2 gd2 bd2 bds2 vdd vss dh_bst wn=8 wcb=14
-XMI2N inn  cgbn g1 g1b dh_tg wn=10 wp=30
+XMI2N inn  cgbn ons3 gd3 bd3 bds3 vdd vss dh_bst wn=5 wcb=12
 XMC2N axn  g1a  xn   vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCFN op   cfon g1 g1b dh_tg wn=10 wp=30
+XMCFN op   cfon ons4 gd4 bd4 bds4 vdd vss dh_bst wn=5 wcb=12
 XRCGN vcm  cgbn g2 g2b dh_tg wn=5 wp=15
 XRXN  xn   g2   vcmi vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRCFN vcm  cfon g2 g2b dh_tg wn=5 wp=15
 
 * -- wire loads (estimates until drawn; the nets of the capacitors carry theirs in dh_caps)
 Cw_g1   g1   vss 30f   $ wire load: ph1 gate line across both halves
-Cw_g1b  g1b  vss 30f   $ wire load
 Cw_g2   g2   vss 30f   $ wire load
 Cw_g2b  g2b  vss 30f   $ wire load
 Cw_g1e  g1e  vss 20f   $ wire load
