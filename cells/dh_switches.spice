@@ -22,7 +22,11 @@
 *    At ss_cold (1.62 V, -40 C) the same TG is 3.6 kohm near 0.93 V, ten times the other corners:
 *    those budgets are missed there (switch_ron prints the figures). Mi1 and Mfa, which set the gain
 *    error (26/78 and 16/48 um TGs measured 1365 and 2222 ohm at ss_cold, gain error 0.044 %), are
-*    gate-boosted instead (below).
+*    gate-boosted instead (below), and so are Mi2 and Mcf, which carry the prediction: with 10/30 TGs
+*    Cg's and Cf's tracking delay moved with the signal at ss_cold and the held samples of a 2.4 MHz
+*    input carried 0.17 mV of third harmonic and a 0.78 mV seventh, SFDR 57.7 dB (sine_track, ss_cold;
+*    design review, R-9); boosted at 5 um, 7 uV and 91.4 dB. Boosting only one of the two left 0.53
+*    (Mcf) and 0.72 mV (Mi2) of seventh harmonic.
 *  - Boosted Mi1 and Mfa (dh_bst). A bootstrap capacitor Cb is charged to vdd while the switch is open
 *    and put between the low-impedance side (inp for Mi1, op for Mfa) and the gate while it is closed:
 *    Vgs = k vdd, k = Cb / (Cb + gate-node parasitics) = 0.91 to 0.94 (switch_ron: boost_k), whatever
@@ -56,10 +60,12 @@
 * inverters are scaled to their loads (the PMOS gates are 3x the NMOS gates). ph1e and ph1a drive NMOS
 * only (two-inverter buffers). s1/s1b and s2/s2b for the CMFB have their own drivers, so the CMFB's
 * load does not move the switch edges.
-* Gate nets (probe as v(x<inst>.g1) etc.): g1/g1b (ph1: Mi2, Mcf, and Mi1's boosters), g1e (ph1e: Mc1),
-* g1a (ph1a: Mc2), g2/g2b (ph2: Rcgb, Rx, Rcfo, and Mfa's boosters). The boosted gates are
-* x<inst>.xmi1p.g, .xmi1n.g, .xmfap.g, .xmfan.g (they follow g1 / g2 by 0.1 to 0.3 ns); their p-wells
-* .nb; the booster's bottom-plate release bd1 / bd2.
+* ph1 has only boosted switches: its driver is a two-inverter buffer (g1, no complement) into the
+* boosters' timing cells.
+* Gate nets (probe as v(x<inst>.g1) etc.): g1 (ph1: the timing cells of Mi1, Mi2 and Mcf), g1e (ph1e:
+* Mc1), g1a (ph1a: Mc2), g2/g2b (ph2: Rcgb, Rx, Rcfo, and Mfa's timing cell). The boosted gates are
+* x<inst>.xmi1p.g, .xmi2p.g, .xmcfp.g, .xmfap.g and their n-side mirrors; their p-wells .nb; the
+* timing nets ons<i>, gd<i>, bd<i>, bds<i> (i = 1 Mi1, 2 Mfa, 3 Mi2, 4 Mcf).
 
 * ---- helpers ----------------------------------------------------------------------------------------
 
@@ -190,10 +196,10 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.1
 .subckt dh_switches vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 + ph1 ph1e ph1a ph2 s1 s1b s2 s2b
 
-* -- drivers. Loads (gate width at L = 0.15): g1 45 um (TG NMOS 40, boosters and dh_bdly 5), g1b 126 um
-*    (TG PMOS 120, boosters 6); g2 32 um, g2b 66 um; g1e 28 um, g1a 12 um. (The stages were sized for
-*    the bulk-switched Mi1 and Mfa TGs, 100 / 286 and 66 / 166 um; with the boosted switches they are
-*    kept as they were: the skew stays within 30 ps and the edges only get faster.) Final stages at Wp = 2.25 to 3 Wn so rise and fall match at ss_cold
+* -- drivers. Loads (gate width at L = 0.15): g1 4 um (three timing cells); g2 32 um, g2b 66 um; g1e
+*    28 um, g1a 12 um. (The ph2 stages were sized for the bulk-switched Mfa TG, 66 / 166 um; with the
+*    boosted switch they are kept as they were: the skew stays within 30 ps and the edges only get
+*    faster.) Final stages at Wp = 2.25 to 3 Wn so rise and fall match at ss_cold
 *    (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement fell there); the first
 *    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
 *    within ~30 ps at every corner (switch_ron: gate_skew_ps). Delay ph1 -> g1 about 130 ps (tt).
@@ -201,7 +207,8 @@ XD1  ph1  g1  vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2
-* booster timing, one per phase (dh_bdly)
+* booster timing (dh_bdly), one for each pair of like switches (p and n), so every timing cell drives
+* the load it was verified with
 XBD1 g1 bd1 bds1 ons1 gd1 vdd vss dh_bdly
 XBD3 g1 bd3 bds3 ons3 gd3 vdd vss dh_bdly
 XBD4 g1 bd4 bds4 ons4 gd4 vdd vss dh_bdly
