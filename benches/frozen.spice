@@ -64,4 +64,13 @@ Rhtip xsw.xmi1p.t htip 1e9 noisy=0
 Rhtin xsw.xmi1n.t htin 1e9 noisy=0
 Rhtfp xsw.xmfap.t htfp 1e9 noisy=0
 Rhtfn xsw.xmfan.t htfn 1e9 noisy=0
+* the boosted Mi2 and Mcf (design review, R-9) alike
+Bhtgp htgp 0 V = v(xsw.xmi2p.bt) + 0.94*v(vdd)
+Bhtgn htgn 0 V = v(xsw.xmi2n.bt) + 0.94*v(vdd)
+Bhtcp htcp 0 V = v(xsw.xmcfp.bt) + 0.94*v(vdd)
+Bhtcn htcn 0 V = v(xsw.xmcfn.bt) + 0.94*v(vdd)
+Rhtgp xsw.xmi2p.t htgp 1e9 noisy=0
+Rhtgn xsw.xmi2n.t htgn 1e9 noisy=0
+Rhtcp xsw.xmcfp.t htcp 1e9 noisy=0
+Rhtcn xsw.xmcfn.t htcn 1e9 noisy=0
 .ends dh_frozen

@@ -38,6 +38,7 @@ XH vdd 0 vcm ibias_h vdd_lo vdd_lo vdd_lo vdd_hi vdd_hi inp_h inn_h opo_h ono_h 
 .nodeset v(xs.xsw.xmfan.t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xs.xsw.xmfan.g)={0*(vdd/2+0.94*vdd)} v(xs.xsw.xmfan.bt)={0*vdd/2} v(xs.xsw.xmfan.nb)={0*vdd/2}
 .nodeset v(xs.xsw.xmi1p.t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.xsw.xmi1p.g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.xsw.xmi1p.bt)={(1-0)*vdd/2} v(xs.xsw.xmi1p.nb)={(1-0)*vdd/2}
 .nodeset v(xs.xsw.xmi1n.t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.xsw.xmi1n.g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.xsw.xmi1n.bt)={(1-0)*vdd/2} v(xs.xsw.xmi1n.nb)={(1-0)*vdd/2}
+* the boosted Mi2 and Mcf get none: with the same guesses the operating point at ff_hot did not converge
 Vohp outp_h opo_h 0
 Vohn outn_h ono_h 0
 * current into the outputs (AC only in the transfer run that reads f = v(cst) / v(out), the capacitive

@@ -20,6 +20,10 @@ XF vdd 0 vcm ibias ph1 ph1e ph1a ph2 ph2s inp inn opo ono outp outn mp mn cstp c
 .nodeset v(xf.xsw.xmfan.t)={hold*(vdd/2+0.94*vdd) + (1-hold)*vdd} v(xf.xsw.xmfan.g)={hold*(vdd/2+0.94*vdd)} v(xf.xsw.xmfan.bt)={hold*vdd/2} v(xf.xsw.xmfan.nb)={hold*vdd/2}
 .nodeset v(xf.xsw.xmi1p.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi1p.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi1p.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi1p.nb)={(1-hold)*vdd/2}
 .nodeset v(xf.xsw.xmi1n.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi1n.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi1n.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi1n.nb)={(1-hold)*vdd/2}
+.nodeset v(xf.xsw.xmi2p.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi2p.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi2p.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi2p.nb)={(1-hold)*vdd/2}
+.nodeset v(xf.xsw.xmi2n.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi2n.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi2n.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi2n.nb)={(1-hold)*vdd/2}
+.nodeset v(xf.xsw.xmcfp.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmcfp.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmcfp.bt)={(1-hold)*vdd/2} v(xf.xsw.xmcfp.nb)={(1-hold)*vdd/2}
+.nodeset v(xf.xsw.xmcfn.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmcfn.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmcfn.bt)={(1-hold)*vdd/2} v(xf.xsw.xmcfn.nb)={(1-hold)*vdd/2}
 * op-amp inputs joined to their nets
 Vjmp mp cstn 0
 Vjmn mn cstp 0
