@@ -39,7 +39,8 @@
 *    the gain error (gain_dc at ss_cold: 0.044 % with the TGs, 0.010 % boosted; at tt 0.0078 % and
 *    0.0044 %), and the compensated gain error is what comp_gain divides by (9.5 at tt, was 6.3).
 *    Cb is sized for k of about 0.93: 0.6 pF for Mi1's 12 um, 0.4 pF for Mfa's 8 um (larger buys
-*    little). A boosted NMOS alone is kept over boosted NMOS + PMOS: the PMOS adds almost nothing at
+*    little). Mi2 and Mcf 5 um (about 250 ohm at ss_hot by the Ron*W above, half their budget), Cb
+*    0.29 pF: what they must do is track without a signal-dependent delay (sine_track). A boosted NMOS alone is kept over boosted NMOS + PMOS: the PMOS adds almost nothing at
 *    mid-rail at ss_cold, would bring back signal-dependent Ron and charge, and its gate was 2/3 of the
 *    complement lines' load.
 *  - Mc1, Mc2, Rx sit at vcmi (0.2 to 0.4 V): plain NMOS, bulk at vss, 2.46 kohm*um worst (ss_hot,
