@@ -124,11 +124,50 @@ missed are numbered under that row.
   gm1 for the same GBW) and the output's noise bandwidth limited, together: an op-amp redesign, left
   pending with its best figure: 243.5 uV at tt in the design as landed (the gate-boosted switches added
   about 15 uV to the hold part; 173 uV in attempt 3, before them).
+- The estimate repaired (design review R-3, R-7, R-8: the hold part read at the SAR array's top plates
+  without the SAR switch's own devices, Ci's kT/C no longer added a second time, Cs and Ci measured at
+  the corner). Attempt 4, no design change: 186.4 uV at tt, 164.6 uV at ss (125 C), 201.4 uV at ff
+  (125 C) (noise, block runs). Per device at ff_hot at the array: the second-stage NMOS 88 uV, the
+  first-stage loads 77, the main pair 67, the second-stage loads 62, the nulling devices 60, the
+  auxiliary pair 47, the SAR switch 45 (left out), Mfa 36.
+- Attempts 5 to 9 (op-amp, scratch and block runs at ff_hot unless said; Cs in units of 0.5 pF):
+  (5) Cs 8 units: 190.4 uV (Cs part 84.5 to 62.9 uV, f 0.70 to 0.79). (6) with Cc 4.6 pF: 177.7 uV.
+  (7) with a differential capacitor across the outputs: 1.9 pF 161.7 uV, 3.9 pF and Cc 4.6 pF 136.6 uV,
+  but the prediction no longer settled (steps at ss_hot: case 1 residual 2.68 mV, sample error
+  0.369 mV): its crossover k f_p gm1 / Cc fell with Cc. (8) a 1.5 times stronger second stage: no change
+  (202.9 against 202.4 uV): its noise at the array is set by the output capacitance, not by gm7.
+  (9) the pair currents 1.43 times (tails 500 / 250 uA) with Cc 4.0 pF (the same GBW), loads at the
+  CMFB diode's density, 3.9 pF across the outputs, Cs 8 units: 141.5 uV at ff, 132.1 at tt.
+- Attempt 10 (block runs, five corners): as 9 with Cs 10 units, 5.5 pF across the outputs, the nulling
+  devices narrowed to 30 um (their zero onto the lower second pole: hold PM 45.5 to 61.8 degrees at
+  ff_hot) and the pairs 200 / 100 um (tail margin): 118.8 to 129.7 uV on the schematics, 123.9 to
+  135.3 uV with dh_caps, dh_cmfb and dh_opamp drawn, every other row met. **Met, but Cs is then 5 pF a
+  side, twice the specification's 2.5 pF bottom-plate capacitors**: not taken into the product, which
+  keeps the specification's input; the evidence goes to the lead (a departure is the lead's to grant).
+- Attempt 11 (block runs, ff_hot, 125 C, the op-amp of attempt 10 with Cs at 2.5 pF): 150.0 uV
+  (f 0.677; tt 141.6 uV). Missed.
+- Attempt 12: the main pair at the same W/L and half the gate area, 140/0.35 um: 141.5 uV (f 0.795).
+  160/0.4 um gave 141.4 uV (f 0.755).
+- Attempt 13: as 12 with Ci 3 pF (6 units): 138.7 uV at ff, 132.3 at tt, 124.8 at ss on the schematics
+  (adopted). Ci 4 pF gave 137.3 uV but left the prediction 0.456 mV from settled at ss_hot (case 1,
+  limit 0.5); an auxiliary pair widened back to k = 0.5 gave 139.3 uV and no other gain.
+- Attempt 14, the drawn leaves (dh_caps, dh_cmfb, dh_opamp extracted): 145.2 uV at ff_hot (f 0.712,
+  tt 137.7 uV). The array's top-plate wiring and the op-amp's input wiring add about 0.45 pF to the
+  main input node against the schematic (cst carries about 120 fF of wiring besides its Cs). Without
+  the vss shield under the Cs top-plate tracks: 144.5 uV (f 0.718); with the boosted Mi2 and Mcf of
+  design review R-9: 144.4 uV. Missed: pending with this figure, by the specification's Cs; attempt
+  10's Cs of 5 pF is the remedy found.
 
 ### comp_gain (stretch, at least 8; met now)
 - 6.35 at tt (sign-off run): compensated 0.0079 %, uncompensated 0.037 %.
 - Attempt 1: the gate-boosted Mi1 and Mfa above: 9.53 at tt (compensated 0.0029 %, uncompensated
   0.028 %, block run).
+- Fell to 7.31 (schematics) and 5.03 (extracted) when the array's wire loads went (design review of the
+  drawn array). Causes: Mc2's channel charge split between Ci and the x side through the signal-dependent
+  TGs Mi2 and Mcf (Ci kept 8.4 % more than the prediction: a scratch probe of comp_gain at tt), and, as
+  drawn, the array's coupling from cgb and cfo (reset in hold) to the floating Ci plates. Fixes: the
+  boosted Mi2 and Mcf (design review R-9), and the array's met3 vss shield under the top-plate tracks with
+  its bottom-plate lines 2.8 um over the row below: 37.1 at tt (block run, schematic switch network).
 
 ## Findings not yet explained
 
