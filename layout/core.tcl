@@ -922,7 +922,442 @@ proc dh_opamp {} {
     }
 }
 
+# -- the switch network. Rows of single-finger devices, each row between a channel of met2 lines under it
+# (sources, drains, bulks) and one over it (gates); every terminal drops on met1 to its net's line. A
+# row is a centre part on the centre line (drivers, booster timing) and a p part west of it whose mirror
+# image, with the n nets, is east of it. A p net and its n mate share one track; their lines stay on
+# their own halves. Nets found in more than one row, and ports, reach met3 trunks beside the rows (p
+# nets west, n nets east, shared nets both sides); a net on both channels of one row only is joined by
+# a met3 link at the end of its gate line. Globals: sw_ly (line y of channel,net), sw_lo/sw_hi (spans),
+# sw_mate (p/n mate of a net), sw_ch (the row's channel prefix).
+proc sw_note {ch net x} {
+    global sw_lo sw_hi
+    set k $ch,$net
+    set sw_lo($k) [expr {[info exists sw_lo($k)] ? min($sw_lo($k), $x) : $x}]
+    set sw_hi($k) [expr {[info exists sw_hi($k)] ? max($sw_hi($k), $x) : $x}]
+}
+
+# met1 drop from (x, y) to net's line in channel b (under the row) or t (over it), with its via1
+proc sw_drop {c net x y} {
+    global sw_ly sw_ch
+    set ch $sw_ch$c
+    set yl $sw_ly($ch,$net)
+    dh_rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yl
+    dh_rect metal1 [expr {$x - 0.13}] [expr {$yl - 0.16}] [expr {$x + 0.13}] [expr {$yl + 0.16}]
+    dh_rect via1 [expr {$x - 0.13}] [expr {$yl - 0.13}] [expr {$x + 0.13}] [expr {$yl + 0.13}]
+    sw_note $ch $net $x
+}
+
+# met3 from y down to net's line in the channel under the row, with its via2
+proc sw_riser {net x y} {
+    global sw_ly sw_ch
+    set ch ${sw_ch}b
+    set yl $sw_ly($ch,$net)
+    dh_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - 0.2}]
+    dh_rect metal2 [expr {$x - 0.2}] [expr {$yl - 0.16}] [expr {$x + 0.2}] [expr {$yl + 0.16}]
+    dh_rect via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+    sw_note $ch $net $x
+}
+
+# half width, half height and ring half height of a single-finger device, from a trial placement
+proc sw_size {device w l} {
+    global sw_sz
+    set k $device,$w,$l
+    if {![info exists sw_sz($k)]} {
+        set d [dh_mos dh_trial $device 0 0 $w $l 1]
+        select cell dh_trial
+        delete
+        set sw_sz($k) [list [dict get $d hx] [dict get $d hy] [dict get $d ry]]
+    }
+    return $sw_sz($k)
+}
+
+# a single-finger device, its well's left edge at x, centred on cy; sd: the nets of its stripes from the
+# left; the bulk drops from the ring's side bside (-1 west, 1 east)
+proc sw_mos {name device x cy w l sd gate bulk bside} {
+    set d [dh_mos $name $device $x [expr {$cy - 40.0}] $w $l 1]
+    select cell $name
+    move n [um [expr {$cy - [dict get $d cy]}]]
+    select clear
+    set d [dh_mos_geom $d $cy]
+    set cx [dict get $d cx]
+    set sy [expr {$w < 1.0 ? [dict get $d cy] : [dict get $d sdy]}]
+    foreach xx [dict get $d sd] role $sd { sw_drop b $role $xx $sy }
+    sw_drop b $bulk [expr {$cx + $bside * [dict get $d rx]}] [dict get $d cy]
+    set gy [dict get $d gy]
+    dh_rect metal1 [expr {$cx - 0.115}] [expr {$gy - 0.115}] [expr {$cx + 0.115}] [expr {$gy + 0.115}]
+    sw_drop t $gate $cx $gy
+    return $d
+}
+
+# item lists. mos: {mos name device w l {left right} gate bulk}; {gap d}; {dnw mos...} (nfets in one deep
+# n-well: its ring overlaps the wells just before and after it, so a PMOS there taps it); {mim name u
+# top bottom}
+proc sw_n {name w sd g b {l 0.15}} { list mos $name sky130_fd_pr__nfet_01v8 $w $l $sd $g $b }
+proc sw_p {name w sd g b {l 0.15}} { list mos $name sky130_fd_pr__pfet_01v8 $w $l $sd $g $b }
+proc sw_inv {name in out wn wp {l 0.15}} {
+    list [sw_n ${name}N $wn [list vss $out] $in vss $l] [sw_p ${name}P $wp [list vdd $out] $in vdd $l]
+}
+
+# the nets of an item list: {bottom-channel nets} {top-channel nets}
+proc sw_nets {items} {
+    set b {}
+    set t {}
+    foreach it $items {
+        switch [lindex $it 0] {
+            mos { lassign $it - - - - - sd g bk; lappend b {*}$sd $bk; lappend t $g }
+            dnw { lassign [sw_nets [lrange $it 1 end]] bb tt; lappend b {*}$bb; lappend t {*}$tt }
+            mim { lappend b [lindex $it 3] [lindex $it 4] }
+        }
+    }
+    return [list $b $t]
+}
+
+# half height an item list needs
+proc sw_height {items} {
+    set h 0.0
+    foreach it $items {
+        switch [lindex $it 0] {
+            mos { lassign $it - - dev w l; set h [expr {max($h, [lindex [sw_size $dev $w $l] 1])}] }
+            dnw {
+                foreach m [lrange $it 1 end] {
+                    lassign $m - - dev w l
+                    set h [expr {max($h, [lindex [sw_size $dev $w $l] 2] + 1.65 + 0.4)}]
+                }
+            }
+            mim { set h [expr {max($h, ([lindex $it 2] + 1.86) / 2.0 + 2.5)}] }
+        }
+    }
+    return $h
+}
+
+# width of a run of devices placed with gaps of 1.5 um
+proc sw_run_width {items} {
+    set w 0.0
+    foreach it $items {
+        lassign $it - - dev ww l
+        set w [expr {$w + 2 * [lindex [sw_size $dev $ww $l] 0] + 1.5}]
+    }
+    return [expr {$w - 1.5}]
+}
+
+# place an item list from x = cur outward (side -1 west, 1 east); devices in a run keep 1.5 um apart.
+# Returns the outer x.
+proc sw_place {items side cur cy} {
+    global sw_xmax
+    set prev ""
+    foreach it $items {
+        set kind [lindex $it 0]
+        if {$kind eq "mos" && $prev eq "mos"} { set cur [expr {$cur + $side * 1.5}] }
+        switch $kind {
+            gap { set cur [expr {$cur + $side * [lindex $it 1]}] }
+            mos {
+                lassign $it - name dev w l sd g bk
+                set wd [expr {2 * [lindex [sw_size $dev $w $l] 0]}]
+                set x [expr {$side < 0 ? $cur - $wd : $cur}]
+                if {$side > 0} { set sd [lreverse $sd] }
+                sw_mos $name $dev $x $cy $w $l $sd $g $bk $side
+                set cur [expr {$cur + $side * $wd}]
+            }
+            dnw {
+                set ms [lrange $it 1 end]
+                set e0 [expr {$cur + $side * 0.3}]
+                set c [expr {$e0 + $side * (1.65 - 0.265)}]
+                set hy 0.0
+                set k 0
+                foreach m $ms {
+                    lassign $m - name dev w l sd g bk
+                    lassign [sw_size $dev $w $l] hx - ry
+                    if {$k > 0} { set c [expr {$c + $side * 1.5}] }
+                    set x [expr {$side < 0 ? $c - 2 * $hx : $c}]
+                    if {$side > 0} { set sd [lreverse $sd] }
+                    sw_mos $name $dev $x $cy $w $l $sd $g $bk $side
+                    set c [expr {$c + $side * 2 * $hx}]
+                    set hy [expr {max($hy, $ry + 1.65)}]
+                    incr k
+                }
+                set e1 [expr {$c + $side * (1.65 - 0.265)}]
+                dh_dnw [expr {($e0 + $e1) / 2.0}] $cy [expr {abs($e1 - $e0) / 2.0}] $hy
+                set cur [expr {$e1 + $side * 0.3}]
+            }
+            mim {
+                lassign $it - name u tnet bnet
+                set wu [expr {$u + 1.86}]
+                set x0 [expr {$side < 0 ? $cur - $wu : $cur}]
+                set ya [expr {$cy - $wu / 2.0}]
+                dh_dev $name sky130_fd_pr__cap_mim_m3_1 $x0 $ya w $u l $u
+                if {$side > 0} { select cell $name; sideways; select clear }
+                # top plate: met4 south out of the unit, via3 1.6 um under it (capm's clearance), met3
+                # riser; bottom plate: met3 riser from the plate
+                set xt [expr {$side < 0 ? $x0 + 2.0 : $x0 + $wu - 2.0}]
+                dh_rect metal4 [expr {$xt - 0.5}] [expr {$ya + 1.0}] [expr {$xt + 0.5}] [expr {$ya - 1.9}]
+                dh_via via3 $xt [expr {$ya - 1.6}]
+                sw_riser $tnet $xt [expr {$ya - 1.6}]
+                set xb [expr {$side < 0 ? $x0 + $wu - 3.0 : $x0 + 3.0}]
+                sw_riser $bnet $xb [expr {$ya + 0.5}]
+                set cur [expr {$cur + $side * $wu}]
+            }
+        }
+        set prev $kind
+        set sw_xmax [expr {max($sw_xmax, abs($cur) + 1.0)}]
+    }
+    return $cur
+}
+
+# One gate-boosted switch (dh_bst) as a p part, from the centre outward: the bootstrap capacitor, MT and
+# M8 in their n-well at t, the switched p-well nb (MS, MTW, MB1, MP1) in its deep n-well, tapped at vdd
+# by MPU's well, MGP's well tapping MG1's deep n-well (p-well n1), then the devices in the substrate.
+proc sw_bst {x a b ons gd bd bds wn wcb} {
+    set f [string toupper $x]
+    foreach n {g nb bt t p n1} { set $n ${x}_$n }
+    lassign [sw_size sky130_fd_pr__pfet_01v8 1 0.15] hpu
+    lassign [sw_size sky130_fd_pr__pfet_01v8 4 0.15] hgp
+    # the deep n-wells 6.3 um apart
+    set gp [expr {max(1.5, 5.7 - 2 * $hpu - 2 * $hgp)}]
+    list [list gap 3.0] [list mim ${f}_CB $wcb $t $bt] [list gap 3.0] \
+        [sw_p ${f}_MT 2 [list vdd $t] $g $t] [sw_p ${f}_M8 8 [list $t $g] $p $t] [list gap 4.5] \
+        [list dnw [sw_n ${f}_MS $wn [list $a $b] $g $nb] [sw_n ${f}_MTW 1 [list $a $nb] $g $nb] \
+             [sw_n ${f}_MB1 1 [list $a $bt] $g $nb] [sw_n ${f}_MP1 0.42 [list $bt $p] $ons $nb]] \
+        [sw_p ${f}_MPU 1 [list vdd $p] $ons vdd] [list gap $gp] [sw_p ${f}_MGP 4 [list vdd $n1] $gd vdd] \
+        [list dnw [sw_n ${f}_MG1 6 [list $n1 $g] vdd $n1]] [list gap 3.0] \
+        [sw_n ${f}_MG0 1 [list vss $n1] $gd vss] [sw_n ${f}_MB0 8 [list vss $bt] $bds vss] \
+        [sw_n ${f}_MB2 2 [list vss $bt] $bd vss] [sw_n ${f}_MRW 1 [list vss $nb] $gd vss]
+}
+
+# the booster timing (dh_bdly) as a centre part
+proc sw_bdly {x on bd bds ons gd} {
+    set f [string toupper $x]
+    foreach n {d0 ox d1 d1b d1c d1d d1e d1f ob3 d2b d3 bdb bdd bdc bde bdf bdg bdh nx nz ny} {
+        set $n ${x}_$n
+    }
+    set r {}
+    foreach {i a o wn wp l} [list I0 $on $d0 0.42 0.84 0.15 IX $d0 $ox 0.42 0.84 0.15 \
+            I1 $ox $d1 0.42 0.84 0.15 I1B $d1 $d1b 0.42 0.84 0.15 I1C $d1b $d1c 0.42 0.84 0.15 \
+            I1D $d1c $d1d 0.42 0.84 0.15 I1E $d1d $d1e 0.42 0.84 0.15 I1F $d1e $d1f 0.42 0.84 0.15 \
+            I1G $d1f $ob3 0.42 0.84 1 I4 $ons $d2b 4 8 0.15 I5 $d2b $d3 0.42 0.84 0.15 \
+            I6 $bd $bdb 0.42 0.84 0.15 I7 $bdb $bdd 0.42 0.84 0.15 I8 $bdd $bdc 0.42 0.84 0.15 \
+            I9 $bdc $bds 1 2 0.15 I10 $bds $bde 0.42 0.84 0.15 I11 $bde $bdf 0.42 0.84 0.15 \
+            I12 $bdf $bdg 0.42 0.84 0.15 I13 $bdg $bdh 0.42 0.84 1] {
+        lappend r {*}[sw_inv ${f}_$i $a $o $wn $wp $l]
+    }
+    lappend r [sw_n ${f}_N1 1 [list $nx $bd] $ox vss] [sw_n ${f}_N2 1 [list vss $nx] $d3 vss] \
+        [sw_p ${f}_P1 0.5 [list vdd $bd] $ox vdd] [sw_p ${f}_P2 0.5 [list vdd $bd] $d3 vdd] \
+        [sw_n ${f}_N5 0.42 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 0.42 [list vss $nz] $bdh vss] \
+        [sw_p ${f}_P5 0.42 [list vdd $ons] $ob3 vdd] [sw_p ${f}_P6 0.42 [list vdd $ons] $bdh vdd] \
+        [sw_n ${f}_N3 1 [list vss $gd] $ox vss] [sw_n ${f}_N4 1 [list vss $gd] $bde vss] \
+        [sw_p ${f}_P3 0.42 [list vdd $ny] $bde vdd] [sw_p ${f}_P4 0.42 [list $ny $gd] $ox vdd]
+    return $r
+}
+
+# a phase driver (dh_drv) and a two-inverter buffer (dh_buf) as centre parts
+proc sw_drv {x in t c wna wpa wnd wpd wnt wpt wnc wpc} {
+    set f [string toupper $x]
+    concat [sw_inv ${f}_A $in ${x}_na $wna $wpa] \
+        [list [sw_n ${f}_DN $wnd [list $in ${x}_nd] vdd vss] [sw_p ${f}_DP $wpd [list $in ${x}_nd] vss vdd]] \
+        [sw_inv ${f}_T ${x}_na $t $wnt $wpt] [sw_inv ${f}_C ${x}_nd $c $wnc $wpc]
+}
+proc sw_buf {x in t wna wpa wnt wpt} {
+    set f [string toupper $x]
+    concat [sw_inv ${f}_A $in ${x}_na $wna $wpa] [sw_inv ${f}_T ${x}_na $t $wnt $wpt]
+}
+
+# the p part of the driver row, from the centre outward: the TGs (NMOS in one deep n-well at vcm, its
+# ring tapped by their PMOS wells at vcm), Rx, Mc2, Mc1 outermost (its drain is the op-amp's input side)
+proc sw_row0 {s cgb cfo x ax cst} {
+    set f [string toupper $s]
+    list [list gap 5.0] \
+        [list dnw [sw_n RCG${f}_N 5 [list vcm $cgb] g2 vcm] [sw_n RCF${f}_N 5 [list vcm $cfo] g2 vcm]] \
+        [sw_p RCG${f}_P 15 [list vcm $cgb] g2b vcm] [sw_p RCF${f}_P 15 [list vcm $cfo] g2b vcm] [list gap 3.0] \
+        [sw_n RX$f 3 [list vcmi $x] g2 vss] [sw_n MC2$f 6 [list $x $ax] g1a vss] \
+        [sw_n MC1$f 14 [list vcmi $cst] g1e vss]
+}
+
+# The switch network (architecture, section 7): from the bottom the driver row (phase drivers on the
+# centre line, the reset TGs, Rx, Mc2 and Mc1 beside them), then one row for each boosted pair: its
+# timing on the centre line, the p switch west, the n switch east, each with its bootstrap capacitor
+# next to the centre. Rows are ordered so that the nets shared by two rows (cfo, cgb, in, csb) join
+# neighbours.
 proc dh_switches {} {
+    global sw_ly sw_lo sw_hi sw_mate sw_ch sw_xmax
+    array unset sw_ly
+    array unset sw_lo
+    array unset sw_hi
+    array unset sw_mate
+    set sw_xmax 0.0
+    set ports {vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
+        ph1 ph1e ph1a ph2 s1 s1b s2 s2b}
+    # boosted switches: instance, a, b (p side), a, b (n side), timing, wn, Cb side (schematic)
+    set bsts {
+        mcf on cfop op cfon bd4 12 5
+        mi2 inp cgbp inn cgbn bd3 12 5
+        mi1 inp csbp inn csbn bd1 17.2 12
+        mfa op csbp on csbn bd2 14 8
+    }
+    set rows {}
+    # driver row
+    set centre [concat [sw_buf xd1 ph1 g1 1 2 2 4] [sw_buf xd1e ph1e g1e 1 2 2 4] \
+        [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 1 3 1.5 3 4 9 6 18] \
+        [sw_drv xds2 ph2 s2 s2b 1 2 1 2 2 4.5 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
+    lappend rows [list $centre [sw_row0 p cgbp cfop xp axp cstp] [sw_row0 n cgbn cfon xn axn cstn]]
+    foreach {x ap bp an bn bd wcb wn} $bsts {
+        set k [string index $bd end]
+        set on [expr {$k == 2 ? "g2" : "g1"}]
+        lappend rows [list [sw_bdly xbd$k $on bd$k bds$k ons$k gd$k] \
+            [sw_bst x${x}p $ap $bp ons$k gd$k bd$k bds$k $wn $wcb] \
+            [sw_bst x${x}n $an $bn ons$k gd$k bd$k bds$k $wn $wcb]]
+    }
+    # mates: the p and n parts of every row have the same items
+    foreach r $rows {
+        lassign $r - wp en
+        foreach a [concat {*}[sw_nets $wp]] b [concat {*}[sw_nets $en]] {
+            set sw_mate($a) $b
+            set sw_mate($b) $a
+        }
+    }
+    foreach r $rows {
+        foreach n [concat {*}[sw_nets [concat {*}$r]]] {
+            if {![info exists sw_mate($n)]} { set sw_mate($n) $n }
+        }
+    }
+    # rows of each net
+    array set nrows {}
+    set i 0
+    foreach r $rows {
+        foreach n [lsort -unique [concat {*}[sw_nets [concat {*}$r]]]] { lappend nrows($n) $i }
+        incr i
+    }
+    set trunked {}
+    foreach n [array names nrows] {
+        if {[llength $nrows($n)] > 1 || $n in $ports} { lappend trunked $n }
+    }
+    # rows, from the bottom
+    set y 0.0
+    set i 0
+    set links {}
+    foreach r $rows {
+        lassign $r centre wp en
+        set sw_ch "r$i/"
+        lassign [sw_nets [concat {*}$r]] bn tn
+        foreach c {b t} nets [list $bn $tn] {
+            set k 0
+            set done {}
+            foreach n $nets {
+                if {$n in $done} continue
+                set m [expr {[info exists sw_mate($n)] ? $sw_mate($n) : $n}]
+                set sw_ly($sw_ch$c,$n) [expr {$y + 2.0 + $k * 0.7}]
+                set sw_ly($sw_ch$c,$m) [expr {$y + 2.0 + $k * 0.7}]
+                lappend done $n $m
+                incr k
+            }
+            set nt($c) $k
+            if {$c eq "b"} {
+                set hn [sw_height [concat $centre $wp]]
+                set cy [expr {$y + 2.0 + ($k - 1) * 0.7 + 1.5 + $hn}]
+                set y [expr {$cy + $hn + 1.5 - 2.0}]
+            } else {
+                set y [expr {$y + 2.0 + ($k - 1) * 0.7 + 3.0}]
+            }
+        }
+        # the centre part, then the p part west and its mirror east
+        set wc [sw_run_width $centre]
+        set cur [expr {-$wc / 2.0}]
+        set prev 0
+        foreach it $centre {
+            lassign $it - name dev w l sd g bk
+            set wd [expr {2 * [lindex [sw_size $dev $w $l] 0]}]
+            sw_mos $name $dev $cur $cy $w $l $sd $g $bk -1
+            set cur [expr {$cur + $wd + 1.5}]
+        }
+        sw_place $wp -1 [expr {-$wc / 2.0}] $cy
+        sw_place $en 1 [expr {$wc / 2.0}] $cy
+        # nets on both channels of this row only: a met3 link at the end(s) of the gate line
+        foreach n [lsort -unique $tn] {
+            if {$n in $trunked || ![info exists sw_lo(${sw_ch}b,$n)]} continue
+            set lo $sw_lo(${sw_ch}t,$n)
+            set hi $sw_hi(${sw_ch}t,$n)
+            set xs {}
+            if {$hi > 0} { lappend xs [expr {$lo > 0 ? $lo - 0.6 : $hi + 0.6}] }
+            if {$lo < 0} { lappend xs [expr {$hi < 0 ? $hi + 0.6 : $lo - 0.6}] }
+            foreach xl $xs {
+                set yb $sw_ly(${sw_ch}b,$n)
+                set yt $sw_ly(${sw_ch}t,$n)
+                dh_rect metal3 [expr {$xl - 0.2}] [expr {$yb - 0.2}] [expr {$xl + 0.2}] [expr {$yt + 0.2}]
+                foreach yv [list $yb $yt] {
+                    dh_rect metal2 [expr {$xl - 0.2}] [expr {$yv - 0.16}] [expr {$xl + 0.2}] [expr {$yv + 0.16}]
+                    dh_rect via2 [expr {$xl - 0.14}] [expr {$yv - 0.14}] [expr {$xl + 0.14}] [expr {$yv + 0.14}]
+                }
+                sw_note ${sw_ch}b $n $xl
+                sw_note ${sw_ch}t $n $xl
+            }
+        }
+        puts "dh_switches: row $i at y [format %.1f $cy], [llength $centre] centre devices, channels $nt(b) / $nt(t)"
+        set y [expr {$y + 4.0}]
+        incr i
+    }
+    # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row: p nets west, n nets east, shared
+    # nets both sides; an n trunk is the mirror of its p mate's
+    set west {}
+    set east {}
+    foreach key [array names sw_lo] {
+        lassign [split $key ,] ch n
+        if {$n ni $trunked} continue
+        set lo $sw_lo($key)
+        set hi $sw_hi($key)
+        set m [expr {[info exists sw_mate($n)] ? $sw_mate($n) : $n}]
+        if {$m eq $n || $lo < 0} { if {$n ni $west} { lappend west $n } }
+        if {$m eq $n || $hi > 0} { if {$n ni $east} { lappend east $n } }
+        if {$m ne $n && $lo < 0 && $hi > 0} { error "dh_switches: line of $n crosses the centre line" }
+    }
+    set shared [lsort [lmap n $west {expr {$n eq $sw_mate($n) ? $n : [continue]}}]]
+    set west [concat $shared [lsort [lmap n $west {expr {$n ne $sw_mate($n) ? $n : [continue]}}]]]
+    set k 0
+    foreach n $west {
+        set txw($n) [expr {-($sw_xmax + 3.0 + $k * 1.4)}]
+        set txe($sw_mate($n)) [expr {$sw_xmax + 3.0 + $k * 1.4}]
+        incr k
+    }
+    foreach n $east { if {![info exists txe($n)]} { error "dh_switches: east trunk $n has no west mate" } }
+    array set ty {}
+    foreach key [array names sw_lo] {
+        lassign [split $key ,] ch n
+        set yl $sw_ly($key)
+        set x0 [expr {$sw_lo($key) - 0.3}]
+        set x1 [expr {$sw_hi($key) + 0.3}]
+        set xv {}
+        if {$n in $trunked} {
+            if {$sw_mate($n) eq $n || $sw_lo($key) < 0} { lappend xv $txw($n) }
+            if {$sw_mate($n) eq $n || $sw_hi($key) > 0} { lappend xv $txe($n) }
+        }
+        foreach v $xv {
+            set x0 [expr {min($x0, $v - 0.3)}]
+            set x1 [expr {max($x1, $v + 0.3)}]
+            dh_rect metal3 [expr {$v - 0.3}] [expr {$yl - 0.3}] [expr {$v + 0.3}] [expr {$yl + 0.3}]
+            dh_rect via2 [expr {$v - 0.14}] [expr {$yl - 0.14}] [expr {$v + 0.14}] [expr {$yl + 0.14}]
+            lappend ty($n,$v) $yl
+        }
+        dh_rect metal2 $x0 [expr {$yl - 0.16}] $x1 [expr {$yl + 0.16}]
+    }
+    # bridges under the rows for the p and n nets with trunks on both sides
+    set yb -2.0
+    foreach n $west {
+        if {$sw_mate($n) eq $n || ![info exists txe($n)]} continue
+        set yb [expr {$yb - 0.7}]
+        dh_rect metal2 [expr {$txw($n) - 0.3}] [expr {$yb - 0.16}] [expr {$txe($n) + 0.3}] [expr {$yb + 0.16}]
+        foreach v [list $txw($n) $txe($n)] {
+            dh_rect metal3 [expr {$v - 0.3}] [expr {$yb - 0.3}] [expr {$v + 0.3}] [expr {$yb + 0.3}]
+            dh_rect via2 [expr {$v - 0.14}] [expr {$yb - 0.14}] [expr {$v + 0.14}] [expr {$yb + 0.14}]
+            lappend ty($n,$v) $yb
+        }
+    }
+    foreach key [array names ty] {
+        lassign [split $key ,] n v
+        set ys [lsort -real $ty($key)]
+        set y0 [expr {[lindex $ys 0] - 1.0}]
+        dh_rect metal3 [expr {$v - 0.3}] $y0 [expr {$v + 0.3}] [expr {[lindex $ys end] + 0.3}]
+        if {$n in $ports && ($v < 0 || ![info exists txw($n)])} {
+            dh_port $n metal3 [expr {$v - 0.3}] $y0 [expr {$v + 0.3}] [expr {$y0 + 0.6}]
+        }
+    }
 }
 
 # -- main
