@@ -139,7 +139,6 @@ XMG1 g  vdd n1  n1  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=1
 XMG0 n1 gd  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP n1 gd  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB  t  bt  sky130_fd_pr__cap_mim_m3_1 W={wcb} L={wcb} MF=1
-Cw_bt bt vss 5f   $ wire load: Cb's bottom plate (met3) to substrate and its route
 .ends dh_bst
 
 * Timing of the boosters, one per phase, shared by the p and n switches (on = g1 or g2):
@@ -232,20 +231,4 @@ XRCGN vcm  cgbn g2 g2b dh_tg wn=5 wp=15
 XRXN  xn   g2   vcmi vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRCFN vcm  cfon g2 g2b dh_tg wn=5 wp=15
 
-* -- wire loads (estimates until drawn; the nets of the capacitors carry theirs in dh_caps)
-Cw_g1   g1   vss 30f   $ wire load: ph1 gate line across both halves
-Cw_g2   g2   vss 30f   $ wire load
-Cw_g2b  g2b  vss 30f   $ wire load
-Cw_g1e  g1e  vss 20f   $ wire load
-Cw_g1a  g1a  vss 20f   $ wire load
-Cw_s1   s1   vss 20f   $ wire load: route to the CMFB
-Cw_s1b  s1b  vss 20f   $ wire load
-Cw_s2   s2   vss 20f   $ wire load
-Cw_s2b  s2b  vss 20f   $ wire load
-Cw_inp  inp  vss 20f   $ wire load: input pin to Mi1 and Mi2
-Cw_inn  inn  vss 20f   $ wire load
-Cw_op   op   vss 10f   $ wire load: output to Mfa and Mcf
-Cw_on   on   vss 10f   $ wire load
-Cw_vcm  vcm  vss 10f   $ wire load
-Cw_vcmi vcmi vss 10f   $ wire load
 .ends dh_switches

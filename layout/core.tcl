@@ -1051,6 +1051,12 @@ proc sw_place {items side cur cy} {
         if {$kind eq "mos" && $prev eq "mos"} { set cur [expr {$cur + $side * 1.5}] }
         switch $kind {
             gap { set cur [expr {$cur + $side * [lindex $it 1]}] }
+            well {
+                # n-well over a gap between two wells of one net
+                lassign $it - g h
+                dh_rect nwell [expr {$cur - $side * 0.1}] [expr {$cy - $h}] [expr {$cur + $side * ($g + 0.1)}] [expr {$cy + $h}]
+                set cur [expr {$cur + $side * $g}]
+            }
             mos {
                 lassign $it - name dev w l sd g bk
                 set wd [expr {2 * [lindex [sw_size $dev $w $l] 0]}]
@@ -1106,20 +1112,18 @@ proc sw_place {items side cur cy} {
 
 # One gate-boosted switch (dh_bst) as a p part, from the centre outward: the bootstrap capacitor, MT and
 # M8 in their n-well at t, the switched p-well nb (MS, MTW, MB1, MP1) in its deep n-well, tapped at vdd
-# by MPU's well, MGP's well tapping MG1's deep n-well (p-well n1), then the devices in the substrate.
+# by MPU's well, MG1's deep n-well (p-well n1) tapped by MGP's well, then the devices in the substrate.
+# A well that taps one deep n-well keeps 4.5 um from the other (nwell.7).
 proc sw_bst {x a b ons gd bd bds wn wcb} {
     set f [string toupper $x]
     foreach n {g nb bt t p n1} { set $n ${x}_$n }
-    lassign [sw_size sky130_fd_pr__pfet_01v8 1 0.15] hpu
-    lassign [sw_size sky130_fd_pr__pfet_01v8 4 0.15] hgp
-    # the deep n-wells 6.3 um apart
-    set gp [expr {max(1.5, 5.7 - 2 * $hpu - 2 * $hgp)}]
     list [list gap 3.0] [list mim ${f}_CB $wcb $t $bt] [list gap 3.0] \
         [sw_p ${f}_MT 2 [list vdd $t] $g $t] [sw_p ${f}_M8 8 [list $t $g] $p $t] [list gap 4.5] \
         [list dnw [sw_n ${f}_MS $wn [list $a $b] $g $nb] [sw_n ${f}_MTW 1 [list $a $nb] $g $nb] \
              [sw_n ${f}_MB1 1 [list $a $bt] $g $nb] [sw_n ${f}_MP1 0.42 [list $bt $p] $ons $nb]] \
-        [sw_p ${f}_MPU 1 [list vdd $p] $ons vdd] [list gap $gp] [sw_p ${f}_MGP 4 [list vdd $n1] $gd vdd] \
-        [list dnw [sw_n ${f}_MG1 6 [list $n1 $g] vdd $n1]] [list gap 3.0] \
+        [sw_p ${f}_MPU 1 [list vdd $p] $ons vdd] [list gap 4.5] \
+        [list dnw [sw_n ${f}_MG1 6 [list $n1 $g] vdd $n1]] [sw_p ${f}_MGP 4 [list vdd $n1] $gd vdd] \
+        [list gap 3.0] \
         [sw_n ${f}_MG0 1 [list vss $n1] $gd vss] [sw_n ${f}_MB0 8 [list vss $bt] $bds vss] \
         [sw_n ${f}_MB2 2 [list vss $bt] $bd vss] [sw_n ${f}_MRW 1 [list vss $nb] $gd vss]
 }
@@ -1165,9 +1169,12 @@ proc sw_buf {x in t wna wpa wnt wpt} {
 # ring tapped by their PMOS wells at vcm), Rx, Mc2, Mc1 outermost (its drain is the op-amp's input side)
 proc sw_row0 {s cgb cfo x ax cst} {
     set f [string toupper $s]
+    # the PMOS wells joined: a separate well would be another n-well 4.5 um from the deep n-well
+    lassign [sw_size sky130_fd_pr__pfet_01v8 15 0.15] - hp
     list [list gap 5.0] \
         [list dnw [sw_n RCG${f}_N 5 [list vcm $cgb] g2 vcm] [sw_n RCF${f}_N 5 [list vcm $cfo] g2 vcm]] \
-        [sw_p RCG${f}_P 15 [list vcm $cgb] g2b vcm] [sw_p RCF${f}_P 15 [list vcm $cfo] g2b vcm] [list gap 3.0] \
+        [sw_p RCG${f}_P 15 [list vcm $cgb] g2b vcm] [list well 1.5 [expr {$hp - 0.3}]] \
+        [sw_p RCF${f}_P 15 [list vcm $cfo] g2b vcm] [list gap 3.0] \
         [sw_n RX$f 3 [list vcmi $x] g2 vss] [sw_n MC2$f 6 [list $x $ax] g1a vss] \
         [sw_n MC1$f 14 [list vcmi $cst] g1e vss]
 }
