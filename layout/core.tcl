@@ -1182,8 +1182,8 @@ proc sw_row0 {s cgb cfo x ax cst} {
 # The switch network (architecture, section 7): from the bottom the driver row (phase drivers on the
 # centre line, the reset TGs, Rx, Mc2 and Mc1 beside them), then one row for each boosted pair: its
 # timing on the centre line, the p switch west, the n switch east, each with its bootstrap capacitor
-# next to the centre. Rows are ordered so that the nets shared by two rows (cfo, cgb, in, csb) join
-# neighbours.
+# next to the centre. Rows are ordered so that the nets shared by two rows (cfo, op, csb, in) join
+# neighbours: the driver row, Mcf, Mfa, Mi1, Mi2.
 proc dh_switches {} {
     global sw_ly sw_lo sw_hi sw_mate sw_ch sw_xmax
     array unset sw_ly
@@ -1194,24 +1194,27 @@ proc dh_switches {} {
     set ports {vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
         ph1 ph1e ph1a ph2 s1 s1b s2 s2b}
     # boosted switches: instance, a, b (p side), a, b (n side), timing, wn, Cb side (schematic)
+    # west instance, its a and b, east instance, its a and b, timing, Cb side, wn (the schematic's);
+    # Mcf's n switch lies west: its a is op and its b cfon, so that op, like cfon at the cfo reset,
+    # stays on the west and on on the east
     set bsts {
-        mcf on cfop op cfon bd4 12 5
-        mi2 inp cgbp inn cgbn bd3 12 5
-        mi1 inp csbp inn csbn bd1 17.2 12
-        mfa op csbp on csbn bd2 14 8
+        xmcfn op cfon xmcfp on cfop bd4 12 5
+        xmfap op csbp xmfan on csbn bd2 14 8
+        xmi1p inp csbp xmi1n inn csbn bd1 17.2 12
+        xmi2p inp cgbp xmi2n inn cgbn bd3 12 5
     }
     set rows {}
     # driver row
     set centre [concat [sw_buf xd1 ph1 g1 1 2 2 4] [sw_buf xd1e ph1e g1e 1 2 2 4] \
         [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 1 3 1.5 3 4 9 6 18] \
         [sw_drv xds2 ph2 s2 s2b 1 2 1 2 2 4.5 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
-    lappend rows [list $centre [sw_row0 p cgbp cfop xp axp cstp] [sw_row0 n cgbn cfon xn axn cstn]]
-    foreach {x ap bp an bn bd wcb wn} $bsts {
+    lappend rows [list $centre [sw_row0 p cgbp cfon xp axp cstp] [sw_row0 n cgbn cfop xn axn cstn]]
+    foreach {xw aw bw xe ae be bd wcb wn} $bsts {
         set k [string index $bd end]
         set on [expr {$k == 2 ? "g2" : "g1"}]
         lappend rows [list [sw_bdly xbd$k $on bd$k bds$k ons$k gd$k] \
-            [sw_bst x${x}p $ap $bp ons$k gd$k bd$k bds$k $wn $wcb] \
-            [sw_bst x${x}n $an $bn ons$k gd$k bd$k bds$k $wn $wcb]]
+            [sw_bst $xw $aw $bw ons$k gd$k bd$k bds$k $wn $wcb] \
+            [sw_bst $xe $ae $be ons$k gd$k bd$k bds$k $wn $wcb]]
     }
     # mates: the p and n parts of every row have the same items
     foreach r $rows {
@@ -1303,6 +1306,19 @@ proc dh_switches {} {
     }
     # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row: p nets west, n nets east, shared
     # nets both sides; an n trunk is the mirror of its p mate's
+    # a line runs to the trunk of each side it reaches; a shared net whose lines all keep to one side
+    # or the other, with none across, runs every line both ways
+    array set wide {}
+    foreach key [array names sw_lo] {
+        lassign [split $key ,] ch n
+        if {$n ni $trunked || $sw_mate($n) ne $n} continue
+        if {$sw_lo($key) < 0} { lappend wide($n) w }
+        if {$sw_hi($key) > 0} { lappend wide($n) e }
+        if {$sw_lo($key) < 0 && $sw_hi($key) > 0} { lappend wide($n) x }
+    }
+    foreach n [array names wide] {
+        set wide($n) [expr {"w" in $wide($n) && "e" in $wide($n) && "x" ni $wide($n)}]
+    }
     set west {}
     set east {}
     foreach key [array names sw_lo] {
@@ -1310,11 +1326,14 @@ proc dh_switches {} {
         if {$n ni $trunked} continue
         set lo $sw_lo($key)
         set hi $sw_hi($key)
-        set m [expr {[info exists sw_mate($n)] ? $sw_mate($n) : $n}]
-        if {$m eq $n || $lo < 0} { if {$n ni $west} { lappend west $n } }
-        if {$m eq $n || $hi > 0} { if {$n ni $east} { lappend east $n } }
+        set m $sw_mate($n)
+        set ww [expr {$m eq $n && $wide($n)}]
+        if {$lo < 0 || $ww} { if {$n ni $west} { lappend west $n } }
+        if {$hi > 0 || $ww} { if {$n ni $east} { lappend east $n } }
         if {$m ne $n && $lo < 0 && $hi > 0} { error "dh_switches: line of $n crosses the centre line" }
     }
+    # a shared net with a trunk on one side only: its slot is kept on the other, for the mirror
+    foreach n $east { if {$sw_mate($n) eq $n && $n ni $west} { lappend west $n } }
     set shared [lsort [lmap n $west {expr {$n eq $sw_mate($n) ? $n : [continue]}}]]
     set west [concat $shared [lsort [lmap n $west {expr {$n ne $sw_mate($n) ? $n : [continue]}}]]]
     set k 0
@@ -1332,8 +1351,9 @@ proc dh_switches {} {
         set x1 [expr {$sw_hi($key) + 0.3}]
         set xv {}
         if {$n in $trunked} {
-            if {$sw_mate($n) eq $n || $sw_lo($key) < 0} { lappend xv $txw($n) }
-            if {$sw_mate($n) eq $n || $sw_hi($key) > 0} { lappend xv $txe($n) }
+            set ww [expr {$sw_mate($n) eq $n && $wide($n)}]
+            if {$ww || $sw_lo($key) < 0} { lappend xv $txw($n) }
+            if {$ww || $sw_hi($key) > 0} { lappend xv $txe($n) }
         }
         foreach v $xv {
             set x0 [expr {min($x0, $v - 0.3)}]
@@ -1361,7 +1381,7 @@ proc dh_switches {} {
         set ys [lsort -real $ty($key)]
         set y0 [expr {[lindex $ys 0] - 1.0}]
         dh_rect metal3 [expr {$v - 0.3}] $y0 [expr {$v + 0.3}] [expr {[lindex $ys end] + 0.3}]
-        if {$n in $ports && ($v < 0 || ![info exists txw($n)])} {
+        if {$n in $ports && ($v < 0 || ![info exists txw($n)] || ![info exists ty($n,$txw($n))])} {
             dh_port $n metal3 [expr {$v - 0.3}] $y0 [expr {$v + 0.3}] [expr {$y0 + 0.6}]
         }
     }
