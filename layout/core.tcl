@@ -981,7 +981,8 @@ proc sw_mos {name device x cy w l sd gate bulk bside} {
     select clear
     set d [dh_mos_geom $d $cy]
     set cx [dict get $d cx]
-    set sy [expr {$w < 1.0 ? [dict get $d cy] : [dict get $d sdy]}]
+    # stripes are met at their lower end (less of the drops side by side)
+    set sy [expr {$w < 1.0 ? [dict get $d cy] : ($w < 2.0 ? [dict get $d sdy] : $cy - $w / 2.0 + 0.5)}]
     foreach xx [dict get $d sd] role $sd { sw_drop b $role $xx $sy }
     sw_drop b $bulk [expr {$cx + $bside * [dict get $d rx]}] [dict get $d cy]
     set gy [dict get $d gy]
@@ -1193,6 +1194,9 @@ proc dh_switches {} {
     set sw_xmax 0.0
     set ports {vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
         ph1 ph1e ph1a ph2 s1 s1b s2 s2b}
+    # the op-amp's input side: output coupling into these nets raised the gain error (gain_dc at tt,
+    # 0.059 % with them on adjacent tracks and trunks)
+    set quiet {cstp cstn xp xn axp axn}
     # boosted switches: instance, a, b (p side), a, b (n side), timing, wn, Cb side (schematic)
     # west instance, its a and b, east instance, its a and b, timing, Cb side, wn (the schematic's);
     # Mcf's n switch lies west: its a is op and its b cfon, so that op, like cfon at the cfo reset,
@@ -1238,7 +1242,7 @@ proc dh_switches {} {
     }
     set trunked {}
     foreach n [array names nrows] {
-        if {[llength $nrows($n)] > 1 || $n in $ports} { lappend trunked $n }
+        if {[llength $nrows($n)] > 1} { lappend trunked $n }
     }
     # rows, from the bottom
     set y 0.0
@@ -1251,13 +1255,19 @@ proc dh_switches {} {
         foreach c {b t} nets [list $bn $tn] {
             set k 0
             set done {}
+            set gap 0
             foreach n $nets {
                 if {$n in $done} continue
                 set m [expr {[info exists sw_mate($n)] ? $sw_mate($n) : $n}]
+                # the op-amp's input side (cst, x, ax) keeps two empty tracks from every other line
+                set q [expr {$n in $quiet}]
+                if {$q && !$gap && $k > 0} { incr k 2 }
                 set sw_ly($sw_ch$c,$n) [expr {$y + 2.0 + $k * 0.7}]
                 set sw_ly($sw_ch$c,$m) [expr {$y + 2.0 + $k * 0.7}]
                 lappend done $n $m
                 incr k
+                if {$q} { incr k 2 }
+                set gap $q
             }
             set nt($c) $k
             if {$c eq "b"} {
@@ -1334,13 +1344,16 @@ proc dh_switches {} {
     }
     # a shared net with a trunk on one side only: its slot is kept on the other, for the mirror
     foreach n $east { if {$sw_mate($n) eq $n && $n ni $west} { lappend west $n } }
+    # order from the rows out: the quiet nets (their lines cross no other trunk), the other p nets,
+    # the shared nets
     set shared [lsort [lmap n $west {expr {$n eq $sw_mate($n) ? $n : [continue]}}]]
-    set west [concat $shared [lsort [lmap n $west {expr {$n ne $sw_mate($n) ? $n : [continue]}}]]]
+    set sided [lsort [lmap n $west {expr {$n ne $sw_mate($n) && $n ni $quiet ? $n : [continue]}}]]
+    set west [concat [lmap n $quiet {expr {$n in $west ? $n : [continue]}}] $sided $shared]
     set k 0
     foreach n $west {
         set txw($n) [expr {-($sw_xmax + 3.0 + $k * 1.4)}]
         set txe($sw_mate($n)) [expr {$sw_xmax + 3.0 + $k * 1.4}]
-        incr k
+        incr k [expr {$n in $quiet ? 3 : 1}]
     }
     foreach n $east { if {![info exists txe($n)]} { error "dh_switches: east trunk $n has no west mate" } }
     array set ty {}
@@ -1374,6 +1387,21 @@ proc dh_switches {} {
             dh_rect metal3 [expr {$v - 0.3}] [expr {$yb - 0.3}] [expr {$v + 0.3}] [expr {$yb + 0.3}]
             dh_rect via2 [expr {$v - 0.14}] [expr {$yb - 0.14}] [expr {$v + 0.14}] [expr {$yb + 0.14}]
             lappend ty($n,$v) $yb
+        }
+    }
+    # a port of one row only is labelled on its line's outer end (on the line under the row if it has
+    # one there)
+    foreach n $ports {
+        if {$n in $trunked} continue
+        set key [lindex [lsort [array names sw_lo "*b,$n"]] 0]
+        if {$key eq ""} { set key [lindex [lsort [array names sw_lo "*t,$n"]] 0] }
+        set yl $sw_ly($key)
+        if {$sw_hi($key) > 0 && $sw_lo($key) > 0} {
+            set x1 [expr {$sw_hi($key) + 0.3}]
+            dh_port $n metal2 [expr {$x1 - 0.4}] [expr {$yl - 0.16}] $x1 [expr {$yl + 0.16}]
+        } else {
+            set x0 [expr {$sw_lo($key) - 0.3}]
+            dh_port $n metal2 $x0 [expr {$yl - 0.16}] [expr {$x0 + 0.4}] [expr {$yl + 0.16}]
         }
     }
     foreach key [array names ty] {
