@@ -1111,22 +1111,23 @@ proc sw_place {items side cur cy} {
     return $cur
 }
 
-# One gate-boosted switch (dh_bst) as a p part, from the centre outward: the bootstrap capacitor, MT and
-# M8 in their n-well at t, the switched p-well nb (MS, MTW, MB1, MP1) in its deep n-well, tapped at vdd
-# by MPU's well, MG1's deep n-well (p-well n1) tapped by MGP's well, then the devices in the substrate.
-# A well that taps one deep n-well keeps 4.5 um from the other (nwell.7).
+# One gate-boosted switch (dh_bst) as a p part, from the centre outward: the devices that the timing
+# cell drives (in the substrate, then MGP, whose well taps MG1's deep n-well, p-well n1), MPU tapping the
+# deep n-well of the switched p-well nb (MS, MTW, MB1, MP1), MT and M8 in their n-well at t, and the
+# bootstrap capacitor beside them, outermost. The timing lines (gd, bd, bds, ons) reach both switches
+# over the shortest span. A well that taps one deep n-well keeps 4.5 um from the other (nwell.7).
 proc sw_bst {x a b ons gd bd bds wn wcb} {
     set f [string toupper $x]
     foreach n {g nb bt t p n1} { set $n ${x}_$n }
-    list [list gap 3.0] [list mim ${f}_CB $wcb $t $bt] [list gap 3.0] \
-        [sw_p ${f}_MT 2 [list vdd $t] $g $t] [sw_p ${f}_M8 8 [list $t $g] $p $t] [list gap 4.5] \
-        [list dnw [sw_n ${f}_MS $wn [list $a $b] $g $nb] [sw_n ${f}_MTW 1 [list $a $nb] $g $nb] \
-             [sw_n ${f}_MB1 1 [list $a $bt] $g $nb] [sw_n ${f}_MP1 0.42 [list $bt $p] $ons $nb]] \
-        [sw_p ${f}_MPU 1 [list vdd $p] $ons vdd] [list gap 4.5] \
-        [list dnw [sw_n ${f}_MG1 6 [list $n1 $g] vdd $n1]] [sw_p ${f}_MGP 4 [list vdd $n1] $gd vdd] \
-        [list gap 3.0] \
-        [sw_n ${f}_MG0 1 [list vss $n1] $gd vss] [sw_n ${f}_MB0 8 [list vss $bt] $bds vss] \
-        [sw_n ${f}_MB2 2 [list vss $bt] $bd vss] [sw_n ${f}_MRW 1 [list vss $nb] $gd vss]
+    list [list gap 3.0] \
+        [sw_n ${f}_MRW 1 [list $nb vss] $gd vss] [sw_n ${f}_MG0 1 [list $n1 vss] $gd vss] \
+        [sw_n ${f}_MB2 2 [list $bt vss] $bd vss] [sw_n ${f}_MB0 8 [list $bt vss] $bds vss] [list gap 3.0] \
+        [sw_p ${f}_MGP 4 [list $n1 vdd] $gd vdd] [list dnw [sw_n ${f}_MG1 6 [list $g $n1] vdd $n1]] \
+        [list gap 4.5] [sw_p ${f}_MPU 1 [list $p vdd] $ons vdd] \
+        [list dnw [sw_n ${f}_MP1 0.42 [list $p $bt] $ons $nb] [sw_n ${f}_MB1 1 [list $bt $a] $g $nb] \
+             [sw_n ${f}_MTW 1 [list $nb $a] $g $nb] [sw_n ${f}_MS $wn [list $b $a] $g $nb]] \
+        [list gap 4.5] [sw_p ${f}_M8 8 [list $g $t] $p $t] [sw_p ${f}_MT 2 [list $t vdd] $g $t] \
+        [list gap 3.0] [list mim ${f}_CB $wcb $t $bt]
 }
 
 # the booster timing (dh_bdly) as a centre part
