@@ -879,6 +879,27 @@ proc dh_opamp {} {
         }
     }
 
+    # -- the timing nets: from the switch row's gate line up to the timing row's line under it, in the
+    # timing row's centre gap (no device there, so no other met3)
+    set k 0
+    foreach n $linked {
+        set keys [lsort [array names sw_lo "*,$n"]]
+        set lo [lsearch -inline $keys "*t,$n"]
+        set hi [lsearch -inline $keys "*b,$n"]
+        set xl [expr {-2.4 + ($k % 4) * 1.6}]
+        set y0 $sw_ly($lo)
+        set y1 $sw_ly($hi)
+        dh_rect metal3 [expr {$xl - 0.2}] [expr {$y0 - 0.2}] [expr {$xl + 0.2}] [expr {$y1 + 0.2}]
+        foreach yv [list $y0 $y1] {
+            dh_rect metal2 [expr {$xl - 0.2}] [expr {$yv - 0.16}] [expr {$xl + 0.2}] [expr {$yv + 0.16}]
+            dh_rect via2 [expr {$xl - 0.14}] [expr {$yv - 0.14}] [expr {$xl + 0.14}] [expr {$yv + 0.14}]
+        }
+        set sw_lo($lo) [expr {min($sw_lo($lo), $xl)}]
+        set sw_hi($lo) [expr {max($sw_hi($lo), $xl)}]
+        set sw_lo($hi) [expr {min($sw_lo($hi), $xl)}]
+        set sw_hi($hi) [expr {max($sw_hi($hi), $xl)}]
+        incr k
+    }
     # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row, then the lines out to them; an n
     # net's trunk is the mirror of its p mate's
     set xmax 0.0
@@ -1039,7 +1060,7 @@ proc sw_run_width {items} {
         lassign $it - - dev ww l
         set w [expr {$w + 2 * [lindex [sw_size $dev $ww $l] 0] + 1.5}]
     }
-    return [expr {$w - 1.5}]
+    return [expr {max(0.0, $w - 1.5)}]
 }
 
 # place an item list from x = cur outward (side -1 west, 1 east); devices in a run keep 1.5 um apart.
@@ -1136,7 +1157,6 @@ proc sw_bdly {x on bd bds ons gd} {
     foreach n {d0 ox d1 d1b d1c d1d d1e d1f ob3 d2b d3 bdb bdd bdc bde bdf bdg bdh nx nz ny} {
         set $n ${x}_$n
     }
-    set r {}
     foreach {i a o wn wp l} [list I0 $on $d0 0.42 0.84 0.15 IX $d0 $ox 0.42 0.84 0.15 \
             I1 $ox $d1 0.42 0.84 0.15 I1B $d1 $d1b 0.42 0.84 0.15 I1C $d1b $d1c 0.42 0.84 0.15 \
             I1D $d1c $d1d 0.42 0.84 0.15 I1E $d1d $d1e 0.42 0.84 0.15 I1F $d1e $d1f 0.42 0.84 0.15 \
@@ -1144,14 +1164,20 @@ proc sw_bdly {x on bd bds ons gd} {
             I6 $bd $bdb 0.42 0.84 0.15 I7 $bdb $bdd 0.42 0.84 0.15 I8 $bdd $bdc 0.42 0.84 0.15 \
             I9 $bdc $bds 1 2 0.15 I10 $bds $bde 0.42 0.84 0.15 I11 $bde $bdf 0.42 0.84 0.15 \
             I12 $bdf $bdg 0.42 0.84 0.15 I13 $bdg $bdh 0.42 0.84 1] {
-        lappend r {*}[sw_inv ${f}_$i $a $o $wn $wp $l]
+        set inv($i) [sw_inv ${f}_$i $a $o $wn $wp $l]
     }
-    lappend r [sw_n ${f}_N1 1 [list $nx $bd] $ox vss] [sw_n ${f}_N2 1 [list vss $nx] $d3 vss] \
-        [sw_p ${f}_P1 0.5 [list vdd $bd] $ox vdd] [sw_p ${f}_P2 0.5 [list vdd $bd] $d3 vdd] \
-        [sw_n ${f}_N5 0.42 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 0.42 [list vss $nz] $bdh vss] \
+    # west of the centre gap: the ph chain, then the gates of ons and bd next to the gap; east of it
+    # the gate of gd, then the bd chain folded (its stages alternate outward and back)
+    set r {}
+    foreach i {I0 IX I1 I1B I1C I1D I1E I1F I1G I4 I5} { lappend r {*}$inv($i) }
+    lappend r [sw_n ${f}_N5 0.42 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 0.42 [list vss $nz] $bdh vss] \
         [sw_p ${f}_P5 0.42 [list vdd $ons] $ob3 vdd] [sw_p ${f}_P6 0.42 [list vdd $ons] $bdh vdd] \
-        [sw_n ${f}_N3 1 [list vss $gd] $ox vss] [sw_n ${f}_N4 1 [list vss $gd] $bde vss] \
-        [sw_p ${f}_P3 0.42 [list vdd $ny] $bde vdd] [sw_p ${f}_P4 0.42 [list $ny $gd] $ox vdd]
+        [sw_n ${f}_N2 1 [list vss $nx] $d3 vss] [sw_n ${f}_N1 1 [list $nx $bd] $ox vss] \
+        [sw_p ${f}_P2 0.5 [list vdd $bd] $d3 vdd] [sw_p ${f}_P1 0.5 [list vdd $bd] $ox vdd]
+    lappend r [list gap 8.0]
+    lappend r [sw_n ${f}_N3 1 [list $gd vss] $ox vss] [sw_n ${f}_N4 1 [list $gd vss] $bde vss] \
+        [sw_p ${f}_P4 0.42 [list $gd $ny] $ox vdd] [sw_p ${f}_P3 0.42 [list $ny vdd] $bde vdd]
+    foreach i {I9 I10 I8 I11 I7 I12 I6 I13} { lappend r {*}$inv($i) }
     return $r
 }
 
@@ -1209,6 +1235,7 @@ proc dh_switches {} {
         xmi2p inp cgbp xmi2n inn cgbn bd3 12 5
     }
     set rows {}
+    set linked {}
     # driver row
     set centre [concat [sw_buf xd1 ph1 g1 1 2 2 4] [sw_buf xd1e ph1e g1e 1 2 2 4] \
         [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 1 3 1.5 3 4 9 6 18] \
@@ -1217,9 +1244,10 @@ proc dh_switches {} {
     foreach {xw aw bw xe ae be bd wcb wn} $bsts {
         set k [string index $bd end]
         set on [expr {$k == 2 ? "g2" : "g1"}]
-        lappend rows [list [sw_bdly xbd$k $on bd$k bds$k ons$k gd$k] \
-            [sw_bst $xw $aw $bw ons$k gd$k bd$k bds$k $wn $wcb] \
+        lappend rows [list {} [sw_bst $xw $aw $bw ons$k gd$k bd$k bds$k $wn $wcb] \
             [sw_bst $xe $ae $be ons$k gd$k bd$k bds$k $wn $wcb]]
+        lappend rows [list [sw_bdly xbd$k $on bd$k bds$k ons$k gd$k] {} {}]
+        lappend linked bd$k bds$k ons$k gd$k
     }
     # mates: the p and n parts of every row have the same items
     foreach r $rows {
@@ -1243,7 +1271,7 @@ proc dh_switches {} {
     }
     set trunked {}
     foreach n [array names nrows] {
-        if {[llength $nrows($n)] > 1} { lappend trunked $n }
+        if {[llength $nrows($n)] > 1 && $n ni $linked} { lappend trunked $n }
     }
     # rows, from the bottom
     set y 0.0
@@ -1280,15 +1308,27 @@ proc dh_switches {} {
             }
         }
         # the centre part, then the p part west and its mirror east
-        set wc [sw_run_width $centre]
-        set cur [expr {-$wc / 2.0}]
+        # a centre part with a gap has the gap's middle on the centre line
+        set ig [lsearch -index 0 $centre gap]
+        if {$ig < 0} {
+            set wc [sw_run_width $centre]
+            set cur [expr {-$wc / 2.0}]
+        } else {
+            set g [lindex $centre $ig 1]
+            set wl [sw_run_width [lrange $centre 0 $ig-1]]
+            set wr [sw_run_width [lrange $centre $ig+1 end]]
+            set cur [expr {-$wl - $g / 2.0}]
+            set wc [expr {2 * max($wl, $wr) + $g}]
+        }
         set prev 0
         foreach it $centre {
+            if {[lindex $it 0] eq "gap"} { set cur [expr {$cur + [lindex $it 1] - 1.5}]; continue }
             lassign $it - name dev w l sd g bk
             set wd [expr {2 * [lindex [sw_size $dev $w $l] 0]}]
             sw_mos $name $dev $cur $cy $w $l $sd $g $bk -1
             set cur [expr {$cur + $wd + 1.5}]
         }
+        set sw_xmax [expr {max($sw_xmax, $wc / 2.0 + 1.0)}]
         sw_place $wp -1 [expr {-$wc / 2.0}] $cy
         sw_place $en 1 [expr {$wc / 2.0}] $cy
         # nets on both channels of this row only: a met3 link at the end(s) of the gate line
@@ -1314,6 +1354,27 @@ proc dh_switches {} {
         puts "dh_switches: row $i at y [format %.1f $cy], [llength $centre] centre devices, channels $nt(b) / $nt(t)"
         set y [expr {$y + 4.0}]
         incr i
+    }
+    # -- the timing nets: from the switch row's gate line up to the timing row's line under it, in the
+    # timing row's centre gap (no device there, so no other met3)
+    set k 0
+    foreach n $linked {
+        set keys [lsort [array names sw_lo "*,$n"]]
+        set lo [lsearch -inline $keys "*t,$n"]
+        set hi [lsearch -inline $keys "*b,$n"]
+        set xl [expr {-2.4 + ($k % 4) * 1.6}]
+        set y0 $sw_ly($lo)
+        set y1 $sw_ly($hi)
+        dh_rect metal3 [expr {$xl - 0.2}] [expr {$y0 - 0.2}] [expr {$xl + 0.2}] [expr {$y1 + 0.2}]
+        foreach yv [list $y0 $y1] {
+            dh_rect metal2 [expr {$xl - 0.2}] [expr {$yv - 0.16}] [expr {$xl + 0.2}] [expr {$yv + 0.16}]
+            dh_rect via2 [expr {$xl - 0.14}] [expr {$yv - 0.14}] [expr {$xl + 0.14}] [expr {$yv + 0.14}]
+        }
+        set sw_lo($lo) [expr {min($sw_lo($lo), $xl)}]
+        set sw_hi($lo) [expr {max($sw_hi($lo), $xl)}]
+        set sw_lo($hi) [expr {min($sw_lo($hi), $xl)}]
+        set sw_hi($hi) [expr {max($sw_hi($hi), $xl)}]
+        incr k
     }
     # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row: p nets west, n nets east, shared
     # nets both sides; an n trunk is the mirror of its p mate's
