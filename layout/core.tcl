@@ -1166,10 +1166,13 @@ proc sw_bdly {x on bd bds ons gd} {
             I12 $bdf $bdg 0.42 0.84 0.15 I13 $bdg $bdh 0.42 0.84 1] {
         set inv($i) [sw_inv ${f}_$i $a $o $wn $wp $l]
     }
-    # west of the centre gap: the ph chain, then the gates of ons and bd next to the gap; east of it
-    # the gate of gd, then the bd chain folded (its stages alternate outward and back)
+    # West of the centre gap: the delay line from ox folded (its stages alternate outward and back, so
+    # it ends where it starts), the input stages, then the gates of ons and bd next to the gap; east
+    # of it the gate of gd, then the bd chain folded the same way. The timing nets and ox (a 0.42 um
+    # stage drives it) stay short: with them about 100 fF (a row across both switches) the gain error
+    # was 0.066 % (gain_dc at tt).
     set r {}
-    foreach i {I0 IX I1 I1B I1C I1D I1E I1F I1G I4 I5} { lappend r {*}$inv($i) }
+    foreach i {I1D I1E I1C I1F I1B I1G I1 IX I0 I4 I5} { lappend r {*}$inv($i) }
     lappend r [sw_n ${f}_N5 0.42 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 0.42 [list vss $nz] $bdh vss] \
         [sw_p ${f}_P5 0.42 [list vdd $ons] $ob3 vdd] [sw_p ${f}_P6 0.42 [list vdd $ons] $bdh vdd] \
         [sw_n ${f}_N2 1 [list vss $nx] $d3 vss] [sw_n ${f}_N1 1 [list $nx $bd] $ox vss] \
@@ -1177,7 +1180,7 @@ proc sw_bdly {x on bd bds ons gd} {
     lappend r [list gap 8.0]
     lappend r [sw_n ${f}_N3 1 [list $gd vss] $ox vss] [sw_n ${f}_N4 1 [list $gd vss] $bde vss] \
         [sw_p ${f}_P4 0.42 [list $gd $ny] $ox vdd] [sw_p ${f}_P3 0.42 [list $ny vdd] $bde vdd]
-    foreach i {I9 I10 I8 I11 I7 I12 I6 I13} { lappend r {*}$inv($i) }
+    foreach i {I6 I13 I7 I12 I8 I11 I9 I10} { lappend r {*}$inv($i) }
     return $r
 }
 
