@@ -879,27 +879,6 @@ proc dh_opamp {} {
         }
     }
 
-    # -- the timing nets: from the switch row's gate line up to the timing row's line under it, in the
-    # timing row's centre gap (no device there, so no other met3)
-    set k 0
-    foreach n $linked {
-        set keys [lsort [array names sw_lo "*,$n"]]
-        set lo [lsearch -inline $keys "*t,$n"]
-        set hi [lsearch -inline $keys "*b,$n"]
-        set xl [expr {-2.4 + ($k % 4) * 1.6}]
-        set y0 $sw_ly($lo)
-        set y1 $sw_ly($hi)
-        dh_rect metal3 [expr {$xl - 0.2}] [expr {$y0 - 0.2}] [expr {$xl + 0.2}] [expr {$y1 + 0.2}]
-        foreach yv [list $y0 $y1] {
-            dh_rect metal2 [expr {$xl - 0.2}] [expr {$yv - 0.16}] [expr {$xl + 0.2}] [expr {$yv + 0.16}]
-            dh_rect via2 [expr {$xl - 0.14}] [expr {$yv - 0.14}] [expr {$xl + 0.14}] [expr {$yv + 0.14}]
-        }
-        set sw_lo($lo) [expr {min($sw_lo($lo), $xl)}]
-        set sw_hi($lo) [expr {max($sw_hi($lo), $xl)}]
-        set sw_lo($hi) [expr {min($sw_lo($hi), $xl)}]
-        set sw_hi($hi) [expr {max($sw_hi($hi), $xl)}]
-        incr k
-    }
     # -- trunks (met3, 0.6 wide at a 1.4 pitch) beside the widest row, then the lines out to them; an n
     # net's trunk is the mirror of its p mate's
     set xmax 0.0
