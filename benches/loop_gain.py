@@ -20,8 +20,8 @@ Usage: loop_gain.py TAG   reads TAG_op.txt, TAG_dm_v.txt, TAG_dm_i.txt, TAG_cm_v
 $SIGNOFF_DIR; no figure is printed unless the operating point holds (main inputs within 20 mV of vcmi,
 outputs within 25 mV of vcm).
 Prints pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, dc_loop_gain_dm, dc_loop_gain_cm, gm_dm_db, gm_cm_db;
-prints no phase margin for a mode whose low-frequency loop gain is not positive and above 1, and then
-exits 1, as it does whenever it withholds a figure.
+prints no phase margin for a mode whose low-frequency loop gain is not positive and above 1 (its
+dc_loop_gain figure then fails the row on it); exits 1 whenever a record cannot be judged.
 """
 import cmath
 import math
@@ -127,9 +127,9 @@ def main():
         dc = t[0].real
         figs.append((f"dc_loop_gain_{mode}", dc))
         if not (dc > 1):
-            print(f"withheld: {mode} loop gain at {f[0]:.3g} Hz is {dc:.4g}: not negative feedback "
-                  f"with gain above 1, so no phase margin is printed")
-            withheld = True
+            # judged, not withheld: the DC loop gain is printed and fails its row (design review DR-1)
+            print(f"{mode} loop gain at {f[0]:.3g} Hz is {dc:.4g}: not negative feedback with gain above 1, "
+                  f"so no phase margin is printed")
             continue
         ugf, pm, gm = margins(f, t)
         if ugf is None:

@@ -173,12 +173,21 @@ def test_phase_margins_known_answer_both_modes(tmp_path, swap):
     assert figs["dc_loop_gain_dm"] == pytest.approx(t_dm(100).real, rel=1e-3)
 
 
-def test_positive_feedback_gives_no_margin_and_fails(tmp_path):
+def test_positive_feedback_prints_its_loop_gain_and_no_margin(tmp_path):
     t = rc.two_pole(1000, 1e5, 100e6)
     rc.stab(str(tmp_path), "stab", lambda f: -t(f), t)
     code, figs, out = run("loop_gain.py", ["stab"], tmp_path)
-    assert code != 0
-    assert "pm_dm_deg" not in figs and figs["dc_loop_gain_dm"] < 0
+    # judged: the negative DC loop gain is the figure that fails its row; no phase margin
+    assert code == 0, out
+    assert "pm_dm_deg" not in figs and figs["dc_loop_gain_dm"] == pytest.approx(-1000, rel=1e-3)
+    assert figs["pm_cm_deg"] == pytest.approx(rc.pm_exact(t), abs=0.2)
+
+
+def test_loop_that_never_crosses_unity_fails(tmp_path):
+    t = rc.two_pole(1e6, 1e9, 1e10)     # |T| > 1 up to the record's 10 GHz
+    rc.stab(str(tmp_path), "stab", t, rc.two_pole(1000, 1e5, 100e6))
+    code, figs, out = run("loop_gain.py", ["stab"], tmp_path)
+    assert code != 0 and "pm_dm_deg" not in figs
 
 
 def test_operating_point_off_withholds_and_fails(tmp_path):

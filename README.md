@@ -15,19 +15,20 @@ d_cosim and Verilator.
  inp -50R-+--[ ]-- csbp =Cs 2.5p= cstp --[ ]-- vcmi           cstp --- mn  (hold loop: outp -> Cs -> mn)
           |          +--[ ]-- outp   ph2: Mfa (flip-around)
           |  ph1: Mi2                          ph1a: Mc2
-          +--[ ]-- cgbp =Cg 2p= xp -------------[ ]---- axp =Ci 2p= vcmi    axp --- ap
+          +--[ ]-- cgbp =Cg 2p= xp -------------[ ]---- axp =Ci 3p= vcmi    axp --- ap
                               xp =Cf 2p= cfop --[ ]-- outn  ph1: Mcf  (predict loop: outn -> Cf -> ap)
    ph2 resets: cgbp -> vcm, xp -> vcmi, cfop -> vcm          (the inn side mirrors, p <-> n)
 
    +-----------------------------------------------+     op-amp law:
    | dh_opamp: PMOS main pair (mp, mn) and PMOS    |     v(op) - v(on) = A [v(mp) - v(mn)]
-   | auxiliary pair (ap, an, k = 0.5) into shared  |                   + k A [v(ap) - v(an)]
+   | auxiliary pair (ap, an, k = 0.46) into shared |                   + k A [v(ap) - v(an)]
    | NMOS loads (cmc), NMOS second stage, Miller   |
-   | Cc 3.07 pF with a triode nulling NMOS (vrz)   |---- outp, outn --> SAR switch (ph2s) --> 2 pF array
+   | Cc 4.0 pF with a triode nulling NMOS (vrz),   |---- outp, outn --> SAR switch (ph2s) --> 2 pF array
+   | 5.5 pF across the outputs                     |
    +-----------------------------------------------+                                      + comparator
    dh_cmfb: switched-capacitor CMFB (sense caps, refresh caps to vcm / vcmb in ph2) -> cmc
-   dh_bias: 20 uA in -> vbp, vcmb, vrz, vcmi (replica of the auxiliary pair, NMOS follower)
-   dh_switches: the nine switches a side and their drivers (Mi1 and Mfa gate-boosted); dh_caps: MIM array
+   dh_bias: 20 uA drawn out of ibias (= vbp) -> vcmb, vrz, vcmi (replica of the auxiliary pair, follower)
+   dh_switches: the nine switches a side and their drivers (Mi1, Mfa, Mi2, Mcf gate-boosted); dh_caps: MIM
    rtl/phase_gen.sv: clk 100 MHz, both edges -> ph1, ph1e, ph1a, ph2 (and ph2s for the SAR)
 ```
 
@@ -38,58 +39,82 @@ flip-around sample-and-hold.
 
 ## Results
 
-Every locked row of the specification, on the schematic netlists (no layout is drawn yet), from the
-sign-off run of this landing (`make test`, 2026-12-23: `signoff run signoff/donner_hold.toml`, whose
-figures are in `build/signoff/donner_hold/spec/table.md` and `values.csv`). Corners: tt 1.8 V 27 C; ss
-1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at -40 C (ff_cold) and 125 C (ff_hot).
+Every locked row of the specification from the sign-off run of this landing (`.ci/run` on a clean clone,
+2026-12-24: `make test`, whose figures are in `build/signoff/donner_hold/spec/table.md` and
+`values.csv`). Netlists: dh_caps, dh_cmfb and dh_opamp on their extracted layouts (capacitance only);
+dh_switches (drawn, not yet signed off on its layout) and dh_bias (a schematic by the architecture) on
+their schematics with wire loads. signoff's table labels every row "on the schematic" because two leaves
+are schematics. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at
+-40 C (ff_cold) and 125 C (ff_hot).
 
 | row | limit | tt | worst corner: value | status |
 |---|---|---|---|---|
-| works (each held sample within 1 % of its input) | at most 6 mV | 0.034 mV | ss_hot: 0.086 mV | met |
-| gain error, DC, 1.2 Vpp differential | at most 0.025 % | 0.0044 % | ss_hot: 0.0164 % | met |
-| sample error, alternating +-0.6 V steps | at most 0.3 mV | 0.034 mV | ss_hot: 0.086 mV | met |
-| output offset, mean +- 3 sigma, 30 mismatch samples | within +-3 mV | 0.063 mV (3 sigma) | tt only | met |
-| phase margin, differential, sample phase | at least 55 deg | 88.6 deg | tt: 88.6 deg | met |
-| phase margin, common mode, sample phase | at least 50 deg | 64.7 deg | ff_cold: 63.6 deg | met |
-| phase margin, differential, hold phase | at least 55 deg | 87.0 deg | ff_hot: 75.5 deg | met |
-| phase margin, common mode, hold phase | at least 50 deg | 68.5 deg | ff_hot: 63.6 deg | met |
-| input-referred noise at 125 C (estimate from .noise plus kT/C) | at most 140 uV | 243.5 uV | ss_cold: 255.3 uV | missed (pending) |
-| power, tt, 1.8 V, 27 C | at most 4.4 mW | 2.58 mW | tt only | met |
-| start-up: output CM error 2 us after release from the rail | at most 25 mV | 3.3 mV | ss_cold: 9.9 mV | met |
+| works (each held sample within 1 % of its input) | at most 6 mV | 0.043 mV | ss_hot: 0.137 mV | met |
+| gain error, DC, 1.2 Vpp differential | at most 0.025 % | 0.0025 % | ss_hot: 0.0206 % | met |
+| sample error, alternating +-0.6 V steps | at most 0.3 mV | 0.043 mV | ss_hot: 0.137 mV | met |
+| output offset, mean +- 3 sigma, 30 mismatch samples | within +-3 mV | -0.035 to 0.075 mV | tt only | met |
+| phase margin, differential, sample phase | at least 55 deg | 82.0 deg | ss_hot: 81.9 deg | met |
+| phase margin, common mode, sample phase | at least 50 deg | 71.1 deg | ff_cold: 69.0 deg | met |
+| phase margin, differential, hold phase | at least 55 deg | 74.5 deg | ff_hot: 69.3 deg | met |
+| phase margin, common mode, hold phase | at least 50 deg | 74.8 deg | ff_hot: 69.1 deg | met |
+| input-referred noise at 125 C (estimate from .noise plus kT/C) | at most 140 uV | 137.7 uV | ff: 144.4 uV | missed (pending) |
+| power, tt, 1.8 V, 27 C | at most 4.4 mW | 3.03 mW | tt only | met |
+| start-up: output CM error 2 us after release from the rail | at most 25 mV | 8.0 mV | ff_hot: 16.2 mV | met |
 | model against transistors, step pattern | within 0.1 mV | - | - | not built (pending) |
 | SFDR at 2.4 MHz, on the model (stretch) | at least 74 dB | - | - | not built (pending) |
-| gain error with the auxiliary pair grounded over the compensated one (stretch) | at least 8 | 9.53 | tt only | met |
+| gain error with the auxiliary pair grounded over the compensated one (stretch) | at least 8 | 37.1 | tt only | met |
 | phase generator: bench, reset test, flow (7 rows) | 0 failures, 0 unknowns, 0 violations, slack at least 0 | - | - | not built (pending) |
 
-The project's own rows, from the second review of the plan, in the same run: the unsettled part of the
-prediction at the sampling instant after a 1.2 V step (case 1, at most 0.5 mV): 0.007 mV at tt, worst
-0.185 mV at ss_hot; the SAR switch's lead on the flip-around switch at the gates (case 2, at least 2 ns):
-5.0 ns at every corner.
+The project's own rows, same run: the unsettled part of the prediction at the sampling instant (second
+review, case 1, at most 0.5 mV): 0.002 mV at tt, worst 0.354 mV at ss_hot; the SAR switch's lead on the
+flip-around switch at the gates (case 2, at least 2 ns): 4.98 ns or more; the largest voltage between two
+terminals of any device of the gate-boosted switches over the corner's vdd (design review R-1, at most
+50 mV): 40.5 mV at tt, worst 43.3 mV at ff_cold. The drawn leaves' own rows (signoff/dh_caps.toml,
+dh_cmfb.toml, dh_opamp.toml, same run) are in their tables under `build/signoff/`.
 
-Compensation at tt (comp_gain, same run): gain error 0.0029 % with compensation, 0.028 % with the
-auxiliary pair held at vcmi (comp_en = 0): an improvement of 9.5 times. At tt the held sample of the
-alternating-step record is within 34 uV of its input; the SAR array captures its sample 5 ns before the
-hold loop opens. The first valid sample is the second cycle after reset is released: the first cycle's
-held sample was 0.29 to 0.45 mV from its input at the five corners (steps records before the
-gate-boosted switches; cycle 0), the second within the limit. Mi1 and Mfa are gate-boosted
-(bootstrapped) NMOS switches: at 1.62 V and -40 C a transmission gate has no overdrive at mid-rail.
+The noise row is missed at the ff corners by 4.4 uV with the specification's 2.5 pF sampling capacitors: the
+estimate's Cs part alone is 81 uV there (f = 0.72 on the drawn leaves). The same op-amp with Cs of 5 pF a
+side met it at every corner (135.3 uV at ff on the drawn leaves); that departure from the specification is
+not taken (doc/design-failures.md, noise, attempts 10 to 14).
 
-What is open, with its reason, is in `signoff/pending`, which CI prints. The design review and its test
-or run for each finding: `docs/review.md`. Design failures met on the way, and the attempts at the rows
-still missed: `docs/design-failures.md`.
+Figures of the same run that no row judges (steps): the outputs' drift while the loop is open between the
+ph1e fall and the ph2 rise, 25.7 mV (ss_hot) to 85.6 mV (ff_cold); the hold's margin from settling within
+30 uV to the read, 7.9 ns (ff_hot) to 12.1 ns (ff_cold); the output common mode's worst excursion from vcm
+in hold, 127 to 185 mV (design review R-2: the SAR array's kick with the second stage's unequal up and down
+slew; it recovers before the read).
 
-Plots of `make typ` (generated by `scripts/plot_typ.py` from the steps and sine_typ runs at tt):
-`docs/plots/typ_steps.png`, `docs/plots/typ_sine.png`.
+Compensation at tt (comp_gain, same run): gain error 37 times lower with compensation than with the
+auxiliary pair held at vcmi (comp_en = 0). The first valid sample is the second cycle after reset is
+released (steps records of the first landing, cycle 0: 0.29 to 0.45 mV from its input). Mi1, Mfa, Mi2
+and Mcf are gate-boosted (bootstrapped) NMOS switches: at 1.62 V and -40 C a transmission gate has no
+overdrive at mid-rail (the departure from the specification's complementary switches and its evidence:
+the review table, R-1).
+
+At the crossing ff, 1.62 V, -40 C, which no locked corner covers, the circuit stops working (`make
+crossings`: gain_dc's output common mode leaves vcm); it is on the pending list, its cause not yet found.
+
+What is open, with its reason, is in `signoff/pending`, which CI prints. The design review and its test or
+run for each finding: `doc/design_review.rst`. Design failures met on the way, and the attempts at the
+rows still missed: `doc/design-failures.md`.
+
+Plots: `make typ` (generated by `scripts/plot_typ.py` from the steps and sine_typ runs at tt, of the first
+landing's circuit): `doc/plots/typ_steps.png`, `doc/plots/typ_sine.png`; the drawn leaves (generated by
+`scripts/plot_layout.py` from `make layout`): `doc/plots/dh_caps_layout.png`, `dh_cmfb_layout.png`,
+`dh_opamp_layout.png`, `dh_switches_layout.png`.
 
 ## Commands
 
     make typ      # step and sine records of the whole circuit at typical, and their plots
-    make test     # the test: build, then `signoff run` on each configuration in signoff/
+    make test     # the test: build, the measurement scripts' tests, the layout, then `signoff run`
+                  # on each configuration in signoff/
 
 Also: `make build` (the phase generator's co-simulation model, with Verilator through `ngspice vlnggen`),
-`make corners VDD=1.62 TEMP=-40 PROCESS=ss` (every bench at one corner; a value that is not a number, a
-supply outside 1.5 to 2.0 V, a temperature outside -55 to 150 C or an unknown process is refused before
-anything runs). `make layout`, `make phases` and `make sfdr` are not built yet and say so.
+`make layout` (layout/core.tcl in Magic: the drawn leaves into build/layout/, their match and extraction,
+and DRC, LVS and extraction of dh_caps, dh_cmfb and dh_opamp through their own configurations; dh_switches
+is drawn only), `make unit` (the measurement scripts' tests), `make corners VDD=1.62 TEMP=-40 PROCESS=ss`
+(every bench at one corner; a value that is not a number, a supply outside 1.5 to 2.0 V, a temperature
+outside -55 to 150 C or an unknown process is refused before anything runs), `make crossings` (the block
+benches at the crossings of the ranges). `make phases` and `make sfdr` are not built yet and say so.
 
 ## Tools the project needs
 
@@ -97,9 +122,10 @@ anything runs). `make layout`, `make phases` and `make sfdr` are not built yet a
   sign-off: `make test` runs `signoff run` on each configuration in `signoff/`, and its last line decides:
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fails is on the pending
   list; `make test` fails only on SIGNOFF FAIL or SIGNOFF ERROR.
-- ngspice 45 with XSPICE d_cosim, Verilator, the SKY130 kit under `PDK_ROOT`, GNU make, a C++ compiler,
-  Python 3 (and Matplotlib for `make typ`'s plots). `.ci/run` installs the Debian packages it uses and
-  checks for the rest.
+- ngspice 45 with XSPICE d_cosim, Verilator, Magic, netgen, KLayout, the SKY130 kit under `PDK_ROOT`,
+  GNU make, a C++ compiler, Python 3 with pytest (Debian's python3-pytest) for the measurement scripts'
+  tests, and Matplotlib for `make typ`'s plots (set up by `make typ` itself). `.ci/run` installs the
+  Debian packages it uses and checks for the rest.
 
 ## Layout of the repository
 
@@ -107,8 +133,15 @@ anything runs). `make layout`, `make phases` and `make sfdr` are not built yet a
   `donner_hold`, with the reason for each size beside the device.
 - `rtl/phase_gen.sv`: the phase generator; `benches/cosim/`: its co-simulation wrapper and build.
 - `benches/`: plain ngspice decks, one per bench (steps, gain_dc, offset, comp_gain, startup,
-  stab_sample, stab_hold, noise; the block benches opamp_ac, bias_op, switch_ron, phasegen_check;
-  sine_typ for `make typ`), the shared testbed and frozen-phase circuit, the SAR load, and the scripts
-  that read their records (`sh_measure.py`, `loop_gain.py`, `noise_sum.py`).
-- `signoff/`: the configuration, the locked limits (an equal copy of the lock) and the pending list.
-- `tests/faults/`: planted faults, each a patch that a [[fault]] applies to a copy of the project.
+  stab_sample, stab_hold, noise, boost_stress; the block benches opamp_ac, bias_op, switch_ron,
+  phasegen_check, caps_ratio, cmfb_sense; sine_track for the prediction path's tracking; sine_typ for
+  `make typ`), the shared testbed and frozen-phase circuit, the SAR load, the crossings configuration, and
+  the scripts that read their records (`sh_measure.py`, `loop_gain.py`, `noise_sum.py`, `spectrum.py`).
+- `layout/core.tcl`: the one Magic script that draws the core leaf by leaf from the kit's device
+  generators; `layout/run.sh` runs it and the match; `scripts/plot_layout.py` draws the leaves' plots.
+- `signoff/`: the main configuration, the locked limits (an equal copy of the lock), the drawn leaves' own
+  configurations (dh_caps, dh_cmfb, dh_opamp) and the pending list.
+- `doc/`: the review table (`design_review.rst`), the design failures, and the plots.
+- `tests/`: the measurement scripts' tests, their cases (`tests/cases/`: synthetic records with known
+  answers), and planted faults (`tests/faults/`), each a patch that a [[fault]] applies to a copy of the
+  project.

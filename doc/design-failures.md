@@ -74,6 +74,68 @@ missed are numbered under that row.
     boundary). Fix: each window's end levels are checked and the figures withheld unless both error
     counts are 0. Also: `<` and `>` in a `.control` `let` are file redirection; the decks use lt/gt.
 
+## The boosted switches' rating (design review R-1)
+
+17. **The gate-discharge cascode MG1 saw 2.035 V at ss_cold** (switch_ron, +414 mV over vdd), and,
+    counted over every terminal pair, its drain to bulk saw the boosted gate itself (+1120 mV, scratch
+    stress run at nine levels): the gate was discharged from a + k vdd while MG1's lower node fell to vss,
+    and MG1's bulk sat at vss. Fix: the bootstrap capacitor's bottom plate is pulled down first (a weak
+    2 um MB2) while M8 still joins the gate to the capacitor's top, so the gate follows it down; only then
+    (a delay line in the timing cell dh_bdly) MB0 holds the bottom plate, the discharge starts from about
+    vdd and M8 turns off; MG1 in its own p-well at its source. Attempts (worst excess over vdd, scratch
+    stress deck, ss_cold): (1) MG1's bulk at n1 and a delayed discharge: +161 mV (the gate lagged the
+    capacitor's top through M8); (2) a larger M8 and MGP: +91 to +107 mV (n1 and p pushed over vdd);
+    (3) M8 kept on until the bottom plate is down: +98 mV, then +80 to +87 mV (M8's channel charge
+    kicked the gate when it turned off after the discharge began); (4) the discharge from NOR(ox, bde),
+    small timing stages: +75 to +91 mV (ons pulled 85 mV below vss by its NAND's input coupling);
+    (5) ons loaded by a 4 um inverter with slow (L = 1 um) inputs, M8 8 um, MPU 1 um: +44 mV at ss_cold,
+    +45 mV at ff_cold (adopted). boost_stress: 38.4 to 43.3 mV at the five corners (limit 50).
+18. **switch_ron with the boosters' cycle in it stopped with 'timestep too small'** at tt and ss_cold
+    (trapezoidal, the first breakpoint after 130 ns), and with Gear integration ran past 30 minutes a
+    corner. The cycle runs as its own bench, boost_stress (about 4 minutes a corner). Cause not found.
+
+## The prediction path's tracking (design review R-9)
+
+19. **sine_track at ss_cold: 57.7 dB SFDR**, the worst spur the 7th harmonic of the held error (0.78 mV;
+    the 10/30 um TGs Mi2 and Mcf have a dead zone near 0.93 V, 3.6 kohm). Boosting Mi2 alone left
+    0.72 mV, Mcf alone 0.53 mV (scratch runs). Fix: both gate-boosted (5 um, Cb 0.29 pF, each pair with
+    its own timing cell): 91.4 dB at ss_cold, 89.6 dB at ss_hot (block runs).
+
+## The drawn core
+
+20. **The first MIM array (p and n routed alike, not mirrored) gave a sample error of 1.43 mV at tt**
+    (steps, limit 0.3): its p and n wiring differed (cstn to xp 60 fF against cstp to xn 6 fF), turning
+    common mode into differential error. Fix: the n half the mirror image of the p half: 0.090 mV.
+21. **Fingered Mcp and Mcn in the CMFB put the output CM 36.9 mV off vcm** (steps tt, withheld): the
+    kit's models are binned by finger width, and Mcp must track its replica in dh_bias and Mcn the
+    op-amp's loads. Fix: the schematic's single fingers; every drawn device keeps its finger width in its
+    schematic's bin.
+22. **The CMFB sense line beside a clock line (3.7 fF) moved the output CM by 17 mV.** Fix: the sense
+    line 2 um from the clock lines with cmc between: 3.9 mV.
+23. **Output coupling into the auxiliary inputs in the drawn array: comp_gain 2.75** (stretch, at least
+    8): top-plate tracks over other capacitors' bottom plates (ax to csb 0.45 fF: csb is the output in
+    hold and ax floats on Ci). Attempts: (i) a met3 vss shield under each column's top tracks: 7.89
+    (adopted); (ii) a met4 vss line beside the tracks: no change; (iii) a met3 vss band along each row
+    channel: no change; (iv) bottom-plate lines 2.8 um over the row below: 8.33 (adopted). The shield
+    is left out under the Cs tracks, where it loaded the main input (noise, design failure on noise,
+    attempt 14).
+24. **The MIM generator draws at most 30 um**: Cc (44.5 um) and Cd (37 um) came out 30 x 30 um and the
+    match failed. Fix: Cc four 22.2 um units a side, each output capacitor two 26.1 um units, in the
+    schematic too.
+25. **Layout rules met on the way** (DRC): a met1 bar across several gate contacts passed over drain
+    stripes (each finger's gate contact now rises on its own met1); unit wells 0.5 um apart (the units'
+    wells abut); stripes under 1 um wide were missed by their drops (met at the row's centre); deep
+    n-well to n-well 4.5 um (each tapping well on the far side of its own deep n-well).
+26. **dh_switches on its extracted netlist: gain_error 0.059 % and sample_error 0.41 mV at tt** (limits
+    0.025 % and 0.3 mV; 0.0025 % on the schematic). Cause: the wiring of the boosters' timing nets
+    (about 100 fF each on bd, bds, ons and gd, which the schematic did not have): with those capacitors
+    and g1's and g2's removed from a copy of the extraction, 0.0019 %. Attempts: (i) shared lines only
+    to the trunks they reach, no op/on bridge: sample error 0.55 mV; (ii) the high-impedance lines
+    two tracks from the others: 0.066 %; (iii) the timed devices next to the centre: bd 75 fF;
+    (iv) each timing cell in its own row over its switch pair: timing nets 25 to 36 fF, 0.030 %,
+    0.51 mV; (v) the delay lines folded: 0.0308 %, 0.479 mV, only in the low input-CM record. Not
+    adopted into the sign-off: dh_switches keeps its schematic with wire loads (signoff/pending).
+
 ## Rows still missed
 
 ### sample_error at ss_hot (met now)
@@ -171,18 +233,18 @@ missed are numbered under that row.
 
 ## Findings not yet explained
 
-- **The gain is slightly above 1 at the cold corners** since the boosted Mi1 (gain_dc: +0.010 % at
+- **The gain was slightly above 1 at the cold corners** (first landing; with the boosted Mi2 and Mcf and the
+  new timing gain_dc at ff_cold read 0.0015 %, block run) since the boosted Mi1 (gain_dc: +0.010 % at
   ss_cold, +0.013 % at ff_cold; the transmission gates gave -0.0104 % at ff_cold). With only Mfa back to
   a TG it still reads +0.013 %, so it comes with the boosted Mi1; the uncompensated error at tt also fell
   (0.0376 to 0.028 %), so the compensation may now overcorrect slightly. Not measured yet.
-- **The boosted switches' devices see up to 2.06 V for about 0.1 ns** (switch_ron's boost_vmax_v: 2.057 V
-  at ff_cold, 2.035 V at ss_cold where vdd is 1.62 V): the gate-discharge cascode as the switch opens at
-  vcm + 0.4 V. That is within vdd + 0.1 V of the highest supply (1.98 V), but 0.41 V above the supply at
-  ss_cold; a slower pull-down only moved the peak to other devices. The 1.8 V devices' rating for such
-  a transient is to be checked.
+- **The boosted switches' devices saw up to 2.06 V** (first landing): repaired, design failure 17.
 - **The sine record's held samples lag the source by about 1.3 ns** (`make typ`, sine_typ at tt: error
   against the source at the measured ph1e fall, +-5.0 mV at 1.016 MHz and 1.2 Vpp, in phase with the
   input's slope: 5.0 mV over 3.83 mV/ns; +-4.7 mV with the transmission gates before gate boosting). The input path's RC (50 ohm and Mi1 into Cs and Cg) accounts for
   about 0.4 ns; the rest (where Mc1 turns off on its gate's edge, the Cg branch's load on the 50 ohm) is
   not yet measured. A fixed delay is no error for the ADC, but its spread with signal would be; the
   tracking linearity (architecture, switch budgets) is to be measured with the model's SFDR run.
+- **At ff, 1.62 V, -40 C (a crossing, make crossings) the whole circuit stops working**: gain_dc's output
+  common mode leaves vcm by 448 mV at the sixth cycle, and bias_op's tail margin at the high hold CM is
+  17 mV (budget 50). Not yet traced (signoff/pending, crossing_ff_lowv_cold).
