@@ -120,8 +120,11 @@ def main():
         if name not in vals:
             withhold(f"withheld: {opf} has no {name}")
         if abs(vals[name]) > lim:
-            withhold(f"withheld: operating point {name} = {vals[name]:.2f} (limit {lim} mV); "
-                             "the frozen circuit is not at the running circuit's point")
+            # judged, not unreadable: the circuit is not at the running circuit's point (a latched loop,
+            # design review DR-1), so no margin is printed and the rows on them fail as not measured
+            print(f"withheld: operating point {name} = {vals[name]:.2f} (limit {lim} mV); "
+                  "the frozen circuit is not at the running circuit's point")
+            return 0
     for mode in ("dm", "cm"):
         t = loop_gain(rec[f"{mode}_v"], rec[f"{mode}_i"], mode)
         dc = t[0].real

@@ -190,12 +190,14 @@ def test_loop_that_never_crosses_unity_fails(tmp_path):
     assert code != 0 and "pm_dm_deg" not in figs
 
 
-def test_operating_point_off_withholds_and_fails(tmp_path):
+def test_operating_point_off_prints_no_figure(tmp_path):
+    # a latched loop (the frozen circuit away from the running circuit's point) is judged: no figure,
+    # so every row on this bench fails as not measured
     t = rc.two_pole(1000, 1e5, 100e6)
     rc.stab(str(tmp_path), "stab", t, t, op={"op_mp_vcmi_mv": 35.0, "op_mn_vcmi_mv": 0.0,
                                             "op_outp_vcm_mv": 0.0, "op_outn_vcm_mv": 0.0})
     code, figs, out = run("loop_gain.py", ["stab"], tmp_path)
-    assert code != 0 and not figs
+    assert not figs and "op_mp_vcmi_mv" in out
 
 
 def test_missing_ac_record_fails(tmp_path):
