@@ -25,7 +25,7 @@ Design review of the architecture
    * - DR-1
      - predictive loop could be wired as positive feedback
      - stab_sample prints ``dc_loop_gain_dm`` (must be positive); planted fault ``cf_same_side`` (Cf returned to its own side's output); opamp_ac prints ``sign_main``, ``sign_aux``; ``works``
-     - sign-off run: DC loop gain of the prediction loop +347 (ss_hot) to +885 (ff_cold); the fault turns it to -642 at tt and stab_sample then prints no differential phase margin, so ``pm_dm_sample`` fails (faults check passed). Block runs: sign_main = sign_aux = +1 at all five corners, k = 0.5004 to 0.5008 This landing: the fault moved to the top's wiring (the Cf bottom plates swapped), since the frozen-phase benches wire the leaves themselves; it is caught by ``works`` (the outputs leave vcm). stab_sample still prints the DC loop gain.
+     - sign-off run: DC loop gain of the prediction loop +347 (ss_hot) to +885 (ff_cold); the fault turns it to -642 at tt and stab_sample then prints no differential phase margin, so ``pm_dm_sample`` fails (faults check passed). Block runs: sign_main = sign_aux = +1 at all five corners, k = 0.5004 to 0.5008 This landing: the DC loop gain is a project row, ``dr1_prediction_loop`` (at least 1): 371 at tt (block run). The fault cf_same_side (Mcf's sides swapped in the switch network) gives -206 (ss_hot) to -506 (ff_cold), and at tt the frozen circuit latches (outputs 850 mV off vcm) and prints no figure (faults check, block run).
    * - DR-2
      - input common mode reaches the main pair in hold
      - gain_dc and steps at vin_cm = vcm and vcm +- 0.1 V; bias_op saturation margins at vcmi +- 85 mV
@@ -164,9 +164,6 @@ The drawn core
    * - dh_switches drawn
      - layout/core.tcl draws it (make layout); not signed off: see signoff/pending, drawn_switches
      - matched its schematic without wire loads and DRC clean (block run); on its extracted netlist gain_error 0.0308 % and sample_error 0.479 mV at tt, so every row simulates its schematic with wire loads
-   * - DR-1 in the drawn core
-     - fault cf_same_side (tests/faults/): the top's Cf bottom plates swapped, caught by ``works``
-     - the outputs leave vcm by 62 mV at the second judged cycle and the step record is withheld (block run at tt)
 
 Crossings of the ranges
 -----------------------
