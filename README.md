@@ -69,7 +69,8 @@ The project's own rows, same run: the unsettled part of the prediction at the sa
 review, case 1, at most 0.5 mV): 0.002 mV at tt, worst 0.354 mV at ss_hot; the SAR switch's lead on the
 flip-around switch at the gates (case 2, at least 2 ns): 4.98 ns or more; the largest voltage between two
 terminals of any device of the gate-boosted switches over the corner's vdd (design review R-1, at most
-50 mV): 40.5 mV at tt, worst 43.3 mV at ff_cold. The drawn leaves' own rows (signoff/dh_caps.toml,
+50 mV): 40.5 mV at tt, worst 43.3 mV at ff_cold; the prediction loop's DC loop gain (design review DR-1,
+at least 1; in the final CI run). The drawn leaves' own rows (signoff/dh_caps.toml,
 dh_cmfb.toml, dh_opamp.toml, same run) are in their tables under `build/signoff/`.
 
 The noise row is missed at the ff corners by 4.4 uV with the specification's 2.5 pF sampling capacitors: the

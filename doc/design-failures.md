@@ -136,6 +136,14 @@ missed are numbered under that row.
     0.51 mV; (v) the delay lines folded: 0.0308 %, 0.479 mV, only in the low input-CM record. Not
     adopted into the sign-off: dh_switches keeps its schematic with wire loads (signoff/pending).
 
+27. **The planted fault cf_same_side was not caught** (CI run of this landing, first try): with
+    dh_switches' layout it had moved to the top's wiring and aimed at ``works``, whose step record is then
+    withheld; signoff counts a run that gives no value as an error, not as a caught fault. With the
+    measurement scripts now exiting 1 on what they cannot judge, the same held for the stability bench
+    when the frozen circuit latched. Fix: the prediction loop's DC loop gain is a project row
+    (dr1_prediction_loop, at least 1), which the fault fails by value (-206 to -506 at the ss and ff
+    corners), and loop_gain.py treats a latched frozen circuit as judged (no figure, exit 0).
+
 ## Rows still missed
 
 ### sample_error at ss_hot (met now)
