@@ -40,7 +40,7 @@ flip-around sample-and-hold.
 ## Results
 
 Every locked row of the specification from the sign-off run of this landing (`.ci/run` on a clean clone,
-2026-12-24: `make test`, whose figures are in `build/signoff/donner_hold/spec/table.md` and
+2026-12-24, 18.7 minutes on 8 cores: `make test`, whose figures are in `build/signoff/donner_hold/spec/table.md` and
 `values.csv`). Netlists: dh_caps, dh_cmfb and dh_opamp on their extracted layouts (capacitance only);
 dh_switches (drawn, not yet signed off on its layout) and dh_bias (a schematic by the architecture) on
 their schematics with wire loads. signoff's table labels every row "on the schematic" because two leaves
@@ -70,7 +70,7 @@ review, case 1, at most 0.5 mV): 0.002 mV at tt, worst 0.354 mV at ss_hot; the S
 flip-around switch at the gates (case 2, at least 2 ns): 4.98 ns or more; the largest voltage between two
 terminals of any device of the gate-boosted switches over the corner's vdd (design review R-1, at most
 50 mV): 40.5 mV at tt, worst 43.3 mV at ff_cold; the prediction loop's DC loop gain (design review DR-1,
-at least 1; in the final CI run). The drawn leaves' own rows (signoff/dh_caps.toml,
+at least 1): 371 at tt, least 206 at ss_hot. The drawn leaves' own rows (signoff/dh_caps.toml,
 dh_cmfb.toml, dh_opamp.toml, same run) are in their tables under `build/signoff/`.
 
 The noise row is missed at the ff corners by 4.4 uV with the specification's 2.5 pF sampling capacitors: the
