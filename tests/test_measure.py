@@ -1,6 +1,5 @@
 """Short tests of the benches' measurement code against records with known answers (tests/cases/)."""
 import os
-import subprocess
 import sys
 
 import pytest
@@ -13,14 +12,7 @@ import records as rc  # noqa: E402
 def run(script, args, folder, env_extra=None):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     env.update(env_extra or {})
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *args],
-                       capture_output=True, text=True, env=env, cwd=ROOT)
-    figs = {}
-    for line in p.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, val = line.split(" = ", 1)
-            figs[name.strip()] = float(val)
-    return p.returncode, figs, p.stdout + p.stderr
+    return rc.run_script(ROOT, script, args, env)
 
 
 def steps_records(folder, errors, n=10, **kw):

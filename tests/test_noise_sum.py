@@ -7,6 +7,9 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import records as rc  # noqa: E402
+
 K_B = 1.380649e-23
 
 OP_OK = {"op_h_mp_mv": 1.0, "op_h_mn_mv": -1.0, "op_h_outp_mv": 3.0, "op_h_outn_mv": 3.0,
@@ -29,14 +32,7 @@ def run(folder, op=None, parts=None, temp="125"):
     env.pop("SIGNOFF_TEMP", None)
     if temp is not None:
         env["SIGNOFF_TEMP"] = temp
-    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "noise_sum.py")],
-                       capture_output=True, text=True, env=env, cwd=ROOT)
-    figs = {}
-    for line in p.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, val = line.split(" = ", 1)
-            figs[name.strip()] = float(val)
-    return p.returncode, figs, p.stdout + p.stderr
+    return rc.run_script(ROOT, "noise_sum.py", [], env)
 
 
 def expected(parts, temp_c):

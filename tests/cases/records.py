@@ -7,6 +7,8 @@ outputs whose held values are set by the case. Nothing here is simulated.
 import cmath
 import math
 import os
+import subprocess
+import sys
 
 CYCLE = 200e-9
 T0 = 50e-9                # first cycle start (as in the testbed)
@@ -125,3 +127,15 @@ def stab(folder, tag, t_dm, t_cm, zo=50.0, cl=2e-12, op=None, freqs=None):
                 for f, a, b, c, d in rows:
                     fh.write(f" {f:.10e} " + " ".join(f"{z.real:.10e} {z.imag:.10e}" for z in (a, b, c, d))
                              + "\n")
+
+
+def run_script(root, script, args, env):
+    """Runs benches/SCRIPT with env; returns its exit code, the figures it printed and its output."""
+    p = subprocess.run([sys.executable, os.path.join(root, "benches", script), *args],
+                       capture_output=True, text=True, env=env, cwd=root)
+    figs = {}
+    for line in p.stdout.splitlines():
+        if " = " in line and not line.startswith("withheld"):
+            name, val = line.split(" = ", 1)
+            figs[name.strip()] = float(val)
+    return p.returncode, figs, p.stdout + p.stderr
