@@ -150,47 +150,48 @@ Cw_bt bt vss 5f   $ wire load: Cb's bottom plate (met3) to substrate and its rou
 .ends dh_bst
 
 * Timing of the boosters, one per phase, shared by the p and n switches (on = g1 or g2):
-*   ox    on through two small inverters (the big driver's edge reaches no booster node directly)
+*   ox    on through two inverters (the big driver's edge reaches no booster node directly)
 *   bd    NAND(ox, d3): rises at once when ox falls; falls after ons has risen (d3 = ons + 2 stages)
 *   bds   bd through four inverters: MB0 holds bt only after MB2 has brought it down
 *   gd    NOR(ox, bde): falls at once when ox rises; rises 5 stages after bd (bt down)
-*   ons   NAND(ob3, bdh): rises 7 stages after ox (n1 and g's lift through MG1 done first); falls
-*         7 stages after bd, so M8 stays on until bt is down and g has followed it
-* The gates that drive booster nodes are small and their loads large (XI4 4 um is load for ons, XI13
-* and XI1G L = 1 um slow ons's inputs): a 1 um or 2 um stage turning off put its channel charge and
-* gate-drain coupling on ons, gd and bd, 60 to 90 mV beyond the rails (switch_ron, ss_cold, ff_cold).
+*   ob3   NAND(ox, d1d): falls 5 stages after ox rises, rises at once when ox falls
+*   ons   NAND(ob3, bds): rises 6 stages after ox (n1 and g's lift through MG1 done first); falls with
+*         bds, once bt is down and g has followed it, one stage before gd starts the discharge (M8 on
+*         then would hold g at t against MG1)
+* Sizes are for the drawn wiring (extracted: 12 to 16 fF on each inner net, 25 to 36 fF on ox and the
+* timing nets): with 0.42 um stages throughout, a boosted gate opened 5.1 ns and closed 5.0 ns after
+* its phase (3.6x the schematic's), and the input step 2.5 ns after ph1 reached the floating summing
+* node. The delay line d1..d1d keeps 0.42 um stages: it is the closing delay.
 .subckt dh_bdly on bd bds ons gd vdd vss
-XI0  on   d0   vdd vss dh_inv wn=0.42 wp=0.84
-XIX  d0   ox   vdd vss dh_inv wn=0.42 wp=0.84
+XI0  on   d0   vdd vss dh_inv wn=1 wp=2
+XIX  d0   ox   vdd vss dh_inv wn=1 wp=2
 XI1  ox   d1   vdd vss dh_inv wn=0.42 wp=0.84
 XI1B d1   d1b  vdd vss dh_inv wn=0.42 wp=0.84
 XI1C d1b  d1c  vdd vss dh_inv wn=0.42 wp=0.84
 XI1D d1c  d1d  vdd vss dh_inv wn=0.42 wp=0.84
-XI1E d1d  d1e  vdd vss dh_inv wn=0.42 wp=0.84
-XI1F d1e  d1f  vdd vss dh_inv wn=0.42 wp=0.84
-XI1G d1f  ob3  vdd vss dh_inv wn=0.42 wp=0.84 l=1
-XI4  ons  d2b  vdd vss dh_inv wn=4 wp=8
-XI5  d2b  d3   vdd vss dh_inv wn=0.42 wp=0.84
-XI6  bd   bdb  vdd vss dh_inv wn=0.42 wp=0.84
-XI7  bdb  bdd  vdd vss dh_inv wn=0.42 wp=0.84
-XI8  bdd  bdc  vdd vss dh_inv wn=0.42 wp=0.84
-XI9  bdc  bds  vdd vss dh_inv wn=1 wp=2
-XI10 bds  bde  vdd vss dh_inv wn=0.42 wp=0.84
-XI11 bde  bdf  vdd vss dh_inv wn=0.42 wp=0.84
-XI12 bdf  bdg  vdd vss dh_inv wn=0.42 wp=0.84
-XI13 bdg  bdh  vdd vss dh_inv wn=0.42 wp=0.84 l=1
-XN1  bd   ox   x   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2  x    d3   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1  bd   ox   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2  bd   d3   vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN5  ons  ob3  z   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN6  z    bdh  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP5  ons  ob3  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP6  ons  bdh  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN3  gd   ox   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN4  gd   bde  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3  y    bde  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI4  ons  d2b  vdd vss dh_inv wn=1 wp=2
+XI5  d2b  d3   vdd vss dh_inv wn=1 wp=2
+XI6  bd   bdb  vdd vss dh_inv wn=1 wp=2
+XI7  bdb  bdd  vdd vss dh_inv wn=1 wp=2
+XI8  bdd  bdc  vdd vss dh_inv wn=1 wp=2
+XI9  bdc  bds  vdd vss dh_inv wn=2 wp=4
+XI10 bds  bde  vdd vss dh_inv wn=1 wp=2
+XN7  ob3  ox   w   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN8  w    d1d  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP7  ob3  ox   vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP8  ob3  d1d  vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1  bd   ox   x   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2  x    d3   vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1  bd   ox   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2  bd   d3   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN5  ons  ob3  z   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN6  z    bds  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP5  ons  ob3  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP6  ons  bds  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3  gd   ox   vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4  gd   bde  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3  y    bde  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dh_bdly
 
 * ---- the cell -----------------------------------------------------------------------------------------
@@ -204,7 +205,7 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.1
 *    (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement fell there); the first
 *    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
 *    within ~30 ps at every corner (switch_ron: gate_skew_ps). Delay ph1 -> g1 about 130 ps (tt).
-XD1  ph1  g1  vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
+XD1  ph1  g1  vdd vss dh_buf wna=2 wpa=4 wnt=4 wpt=8
 XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2

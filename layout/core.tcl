@@ -1133,33 +1133,31 @@ proc sw_bst {x a b ons gd bd bds wn wcb} {
 # the booster timing (dh_bdly) as a centre part
 proc sw_bdly {x on bd bds ons gd} {
     set f [string toupper $x]
-    foreach n {d0 ox d1 d1b d1c d1d d1e d1f ob3 d2b d3 bdb bdd bdc bde bdf bdg bdh nx nz ny} {
+    foreach n {d0 ox d1 d1b d1c d1d ob3 d2b d3 bdb bdd bdc bde nx nz ny nw} {
         set $n ${x}_$n
     }
-    foreach {i a o wn wp l} [list I0 $on $d0 0.42 0.84 0.15 IX $d0 $ox 0.42 0.84 0.15 \
-            I1 $ox $d1 0.42 0.84 0.15 I1B $d1 $d1b 0.42 0.84 0.15 I1C $d1b $d1c 0.42 0.84 0.15 \
-            I1D $d1c $d1d 0.42 0.84 0.15 I1E $d1d $d1e 0.42 0.84 0.15 I1F $d1e $d1f 0.42 0.84 0.15 \
-            I1G $d1f $ob3 0.42 0.84 1 I4 $ons $d2b 4 8 0.15 I5 $d2b $d3 0.42 0.84 0.15 \
-            I6 $bd $bdb 0.42 0.84 0.15 I7 $bdb $bdd 0.42 0.84 0.15 I8 $bdd $bdc 0.42 0.84 0.15 \
-            I9 $bdc $bds 1 2 0.15 I10 $bds $bde 0.42 0.84 0.15 I11 $bde $bdf 0.42 0.84 0.15 \
-            I12 $bdf $bdg 0.42 0.84 0.15 I13 $bdg $bdh 0.42 0.84 1] {
-        set inv($i) [sw_inv ${f}_$i $a $o $wn $wp $l]
+    foreach {i a o wn wp} [list I0 $on $d0 1 2 IX $d0 $ox 1 2 I1 $ox $d1 0.42 0.84 \
+            I1B $d1 $d1b 0.42 0.84 I1C $d1b $d1c 0.42 0.84 I1D $d1c $d1d 0.42 0.84 \
+            I4 $ons $d2b 1 2 I5 $d2b $d3 1 2 \
+            I6 $bd $bdb 1 2 I7 $bdb $bdd 1 2 I8 $bdd $bdc 1 2 I9 $bdc $bds 2 4 I10 $bds $bde 1 2] {
+        set inv($i) [sw_inv ${f}_$i $a $o $wn $wp]
     }
     # West of the centre gap: the delay line from ox folded (its stages alternate outward and back, so
-    # it ends where it starts), the input stages, then the gates of ons and bd next to the gap; east
-    # of it the gate of gd, then the bd chain folded the same way. The timing nets and ox (a 0.42 um
-    # stage drives it) stay short: with them about 100 fF (a row across both switches) the gain error
-    # was 0.066 % (gain_dc at tt).
+    # it ends where it starts), the input stages, then the gates of ob3, ons and bd next to the gap;
+    # east of it the gate of gd, then the bd chain. The timing nets and ox stay short: with them about
+    # 100 fF (a row across both switches) the gain error was 0.066 % (gain_dc at tt).
     set r {}
-    foreach i {I1D I1E I1C I1F I1B I1G I1 IX I0 I4 I5} { lappend r {*}$inv($i) }
-    lappend r [sw_n ${f}_N5 0.42 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 0.42 [list vss $nz] $bdh vss] \
-        [sw_p ${f}_P5 0.42 [list vdd $ons] $ob3 vdd] [sw_p ${f}_P6 0.42 [list vdd $ons] $bdh vdd] \
-        [sw_n ${f}_N2 1 [list vss $nx] $d3 vss] [sw_n ${f}_N1 1 [list $nx $bd] $ox vss] \
-        [sw_p ${f}_P2 0.5 [list vdd $bd] $d3 vdd] [sw_p ${f}_P1 0.5 [list vdd $bd] $ox vdd]
+    foreach i {I1D I1C I1B I1 IX I0 I4 I5} { lappend r {*}$inv($i) }
+    lappend r [sw_n ${f}_N8 1 [list vss $nw] $d1d vss] [sw_n ${f}_N7 1 [list $nw $ob3] $ox vss] \
+        [sw_p ${f}_P8 1 [list vdd $ob3] $d1d vdd] [sw_p ${f}_P7 1 [list vdd $ob3] $ox vdd] \
+        [sw_n ${f}_N5 2 [list $nz $ons] $ob3 vss] [sw_n ${f}_N6 2 [list vss $nz] $bds vss] \
+        [sw_p ${f}_P5 2 [list vdd $ons] $ob3 vdd] [sw_p ${f}_P6 2 [list vdd $ons] $bds vdd] \
+        [sw_n ${f}_N2 2 [list vss $nx] $d3 vss] [sw_n ${f}_N1 2 [list $nx $bd] $ox vss] \
+        [sw_p ${f}_P2 2 [list vdd $bd] $d3 vdd] [sw_p ${f}_P1 2 [list vdd $bd] $ox vdd]
     lappend r [list gap 8.0]
-    lappend r [sw_n ${f}_N3 1 [list $gd vss] $ox vss] [sw_n ${f}_N4 1 [list $gd vss] $bde vss] \
-        [sw_p ${f}_P4 0.42 [list $gd $ny] $ox vdd] [sw_p ${f}_P3 0.42 [list $ny vdd] $bde vdd]
-    foreach i {I6 I13 I7 I12 I8 I11 I9 I10} { lappend r {*}$inv($i) }
+    lappend r [sw_n ${f}_N3 2 [list $gd vss] $ox vss] [sw_n ${f}_N4 2 [list $gd vss] $bde vss] \
+        [sw_p ${f}_P4 2 [list $gd $ny] $ox vdd] [sw_p ${f}_P3 2 [list $ny vdd] $bde vdd]
+    foreach i {I6 I7 I8 I9 I10} { lappend r {*}$inv($i) }
     return $r
 }
 
@@ -1219,7 +1217,7 @@ proc dh_switches {} {
     set rows {}
     set linked {}
     # driver row
-    set centre [concat [sw_buf xd1 ph1 g1 1 2 2 4] [sw_buf xd1e ph1e g1e 1 2 2 4] \
+    set centre [concat [sw_buf xd1 ph1 g1 2 4 4 8] [sw_buf xd1e ph1e g1e 1 2 2 4] \
         [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 1 3 1.5 3 4 9 6 18] \
         [sw_drv xds2 ph2 s2 s2b 1 2 1 2 2 4.5 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
     lappend rows [list $centre [sw_row0 p cgbp cfon xp axp cstp] [sw_row0 n cgbn cfop xn axn cstn]]
