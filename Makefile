@@ -16,9 +16,9 @@ TEST_PYTHON ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 # only configurations (not included limits files) are run
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# the drawn leaves whose extracted netlists the sign-off simulates, and their own configurations (kind
-# analog); dh_switches is drawn but not yet signed off on its layout (signoff/pending)
-SIGNED_LEAVES := dh_caps dh_cmfb dh_opamp
+# the drawn leaves, whose extracted netlists the sign-off simulates, and their own configurations (kind
+# analog)
+LEAVES := dh_caps dh_cmfb dh_opamp dh_switches
 LEAF_CONFIGS := $(filter signoff/dh_%.toml,$(RUN_CONFIGS))
 VDD ?= 1.8
 TEMP ?= 27
@@ -55,7 +55,7 @@ crossings: build
 # Fails on a failed test, SIGNOFF FAIL or ERROR (SIGNOFF OPEN exits 0: everything that fails is on
 # signoff/pending).
 test: build unit
-	sh layout/run.sh $(SIGNED_LEAVES)
+	sh layout/run.sh $(LEAVES)
 	@test -n "$(RUN_CONFIGS)" || { echo "make test: no configuration in signoff/"; exit 1; }
 	@rc=0; for c in $(RUN_CONFIGS); do \
 	    echo "== signoff run $$c"; \
@@ -67,10 +67,9 @@ unit:
 	$(TEST_PYTHON) -m pytest -q tests
 
 # The drawn leaves (layout/core.tcl, Magic in batch) into build/layout/, their match and extraction, then
-# DRC, LVS and extraction of each signed leaf through its own configuration; dh_switches is drawn only.
+# DRC, LVS and extraction of each leaf through its own configuration.
 layout:
-	sh layout/run.sh $(SIGNED_LEAVES)
-	sh layout/run.sh -n dh_switches
+	sh layout/run.sh $(LEAVES)
 	@rc=0; for c in $(LEAF_CONFIGS); do \
 	    echo "== signoff run $$c --only drc,lvs,pex"; \
 	    signoff run $$c --only drc,lvs,pex || rc=1; \

@@ -34,7 +34,7 @@ XMB7 vcmb vcmb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=1
 * vrz: 10 uA; Mr1 = M7/35 (x1 replica), Mr2 sets the nulling device's overdrive
 XMB8 vrz ibias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB9 vrz vrz n1 n1 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB10 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.143 L=0.5 nf=1 ad=0.3315 as=0.3315 pd=2.866 ps=2.866
+XMB10 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=1.714 L=0.5 nf=1 ad=0.4971 as=0.4971 pd=4.008 ps=4.008
 * vcmi: PMOS diode (aux type, high density) -> h = vdd - vsg; sink 15 uA (10 from it, 5 from the shift)
 XMB11 h h vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB12 h nb vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58

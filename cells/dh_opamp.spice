@@ -28,11 +28,13 @@ XM4 x1n an sa sa sky130_fd_pr__pfet_01v8 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 
 * dh_cmfb's diode Mcn (7.314/2 at 80 uA): W = 7.314 * 375 / 80.
 XM5 x1p cmc vss vss sky130_fd_pr__nfet_01v8 W=34.29 L=2 nf=1 ad=9.9441 as=9.9441 pd=69.16 ps=69.16
 XM6 x1n cmc vss vss sky130_fd_pr__nfet_01v8 W=34.29 L=2 nf=1 ad=9.9441 as=9.9441 pd=69.16 ps=69.16
-* second stage: NMOS common source, 350 uA, 8.75 uA/um at L = 0.5 (gm about 2.9 mS at 125 C);
-* its vgs sets x1 near 0.75 V. A 1.5 times wider and stronger second stage left the hold noise as it
-* was (noise, ff_hot): its noise at the array is set by the output capacitance, not by gm7.
-XM7 op x1p vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM8 on x1n vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* second stage: NMOS common source, 350 uA, 5.8 uA/um at L = 0.5; its vgs sets x1. Wide for a low x1:
+* in hold the main inputs sit up to 85 mV under vcmi, and with x1 fixed the main pair's vsd shrinks by
+* as much; at 40 um A fell 8 % over 70 mV there and the gain error at ss_hot, input CM vcm + 0.1 V,
+* read 0.0255 % (gain_dc, drawn leaves); at 60 um 6 % and A0 +1.8 dB (opamp_ac, ss_hot). Its noise at
+* the array is set by the output capacitance, not by gm7 (noise, ff_hot).
+XM7 op x1p vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM8 on x1n vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * second-stage loads: PMOS from vbp, 350 uA (17.5 x the bias diode), L = 1
 XM9 op vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=700.58 ps=700.58
 XM10 on vbp vdd vdd sky130_fd_pr__pfet_01v8 W=350 L=1 nf=1 ad=101.5 as=101.5 pd=700.58 ps=700.58

@@ -146,7 +146,6 @@ XMG1 g  vdd n1  n1  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=1
 XMG0 n1 gd  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP n1 gd  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB  t  bt  sky130_fd_pr__cap_mim_m3_1 W={wcb} L={wcb} MF=1
-Cw_bt bt vss 5f   $ wire load: Cb's bottom plate (met3) to substrate and its route
 .ends dh_bst
 
 * Timing of the boosters, one per phase, shared by the p and n switches (on = g1 or g2):
@@ -198,13 +197,14 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 .subckt dh_switches vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 + ph1 ph1e ph1a ph2 s1 s1b s2 s2b
 
-* -- drivers. Loads (gate width at L = 0.15): g1 4 um (three timing cells); g2 32 um, g2b 66 um; g1e
+* -- drivers. Loads (gate width at L = 0.15): g1 9 um (three timing cells) and about 100 fF of its drawn
+*    wiring (XD1 4 / 8 um); g2 32 um, g2b 66 um; g1e
 *    28 um, g1a 12 um. (The ph2 stages were sized for the bulk-switched Mfa TG, 66 / 166 um; with the
 *    boosted switch they are kept as they were: the skew stays within 30 ps and the edges only get
 *    faster.) Final stages at Wp = 2.25 to 3 Wn so rise and fall match at ss_cold
 *    (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement fell there); the first
 *    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
-*    within ~30 ps at every corner (switch_ron: gate_skew_ps). Delay ph1 -> g1 about 130 ps (tt).
+*    within ~30 ps at every corner (switch_ron: gate_skew_ps).
 XD1  ph1  g1  vdd vss dh_buf wna=2 wpa=4 wnt=4 wpt=8
 XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
@@ -241,20 +241,4 @@ XRCGN vcm  cgbn g2 g2b dh_tg wn=5 wp=15
 XRXN  xn   g2   vcmi vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRCFN vcm  cfon g2 g2b dh_tg wn=5 wp=15
 
-* -- wire loads (estimates until drawn; the nets of the capacitors carry theirs in dh_caps)
-Cw_g1   g1   vss 30f   $ wire load: ph1 gate line across both halves
-Cw_g2   g2   vss 30f   $ wire load
-Cw_g2b  g2b  vss 30f   $ wire load
-Cw_g1e  g1e  vss 20f   $ wire load
-Cw_g1a  g1a  vss 20f   $ wire load
-Cw_s1   s1   vss 20f   $ wire load: route to the CMFB
-Cw_s1b  s1b  vss 20f   $ wire load
-Cw_s2   s2   vss 20f   $ wire load
-Cw_s2b  s2b  vss 20f   $ wire load
-Cw_inp  inp  vss 20f   $ wire load: input pin to Mi1 and Mi2
-Cw_inn  inn  vss 20f   $ wire load
-Cw_op   op   vss 10f   $ wire load: output to Mfa and Mcf
-Cw_on   on   vss 10f   $ wire load
-Cw_vcm  vcm  vss 10f   $ wire load
-Cw_vcmi vcmi vss 10f   $ wire load
 .ends dh_switches

@@ -759,7 +759,7 @@ proc dh_opamp {} {
     # its deep n-well, its p-well at x1), start-up devices MS
     set y [chan nb {vss vdd zp zn op on x1p x1n} 0.0]
     lassign [size $nfet 17.145 2 2] h5x h5y
-    lassign [size $nfet 20 0.5 2] h7x h7y
+    lassign [size $nfet 30 0.5 2] h7x h7y
     lassign [size $nfet 15 0.5 2] hzx hzy
     lassign [size $nfet 0.42 4 1] hsx hsy
     set hn [expr {max($h5y, $h7y, $hzy + 2.0, $hsy)}]
@@ -770,7 +770,7 @@ proc dh_opamp {} {
         set cur [expr {$side * 0.6}]
         foreach {name hx w l nf sd gate} [list \
                 XM$k5 $h5x 17.145 2 2 [list vss x1$s vss] cmc \
-                XM$k7 $h7x 20 0.5 2 [list vss o$s vss] x1$s] {
+                XM$k7 $h7x 30 0.5 2 [list vss o$s vss] x1$s] {
             set x [expr {$side < 0 ? $cur - 2 * $hx : $cur}]
             mos $name $nfet $x $cy $w $l $nf $sd $gate vss $side nb nt
             set cur [expr {$cur + $side * (2 * $hx + $g)}]

@@ -133,8 +133,20 @@ missed are numbered under that row.
     to the trunks they reach, no op/on bridge: sample error 0.55 mV; (ii) the high-impedance lines
     two tracks from the others: 0.066 %; (iii) the timed devices next to the centre: bd 75 fF;
     (iv) each timing cell in its own row over its switch pair: timing nets 25 to 36 fF, 0.030 %,
-    0.51 mV; (v) the delay lines folded: 0.0308 %, 0.479 mV, only in the low input-CM record. Not
-    adopted into the sign-off: dh_switches keeps its schematic with wire loads (signoff/pending).
+    0.51 mV; (v) the delay lines folded: 0.0308 %, 0.479 mV, only in the low input-CM record.
+    Cause found (block runs at tt on the drawn leaves, records read at the summing nodes): the timing
+    cells' 0.42 um stages drive 12 to 16 fF of drawn wiring on every inner net and 25 to 36 fF on ox and
+    the timing nets, so a boosted gate fell 5.1 ns after ph1 (1.5 ns on the schematic) and rose 5.0 ns
+    after its phase (a leaf bench of the edges). Mi1 was still closed when gain_dc's input stepped 2.5 ns
+    after ph1 fell: the step reached the floating Cs top plate (cstp to -0.2 V), the open-loop op-amp
+    ran its outputs down to 0.16 V in the gap, and the hold then spent 45 ns recovering a 0.37 V CM
+    excursion: the last cycle of each group read 0.5 mV low. (vi) Fix, adopted: dh_bdly sized for its
+    wiring (the stages of the opening path 1 / 2 um, its NAND and NOR 2 um, ons's NAND 2 um, the phase
+    buffer of g1 4 / 8 um), ons taken from bds instead of the end of a second delay line (M8 turns off
+    one stage before gd starts the discharge instead of holding g at t against MG1 for 2 ns), and a
+    NAND(ox, d1d) in place of the last delay stage so that the delay line only delays the closing
+    edge, four stages long: opening 1.8 ns and closing 2.5 ns at tt on the extracted leaf (2.6 and 3.7 ns
+    at ss_cold and ss_hot). gain_dc 0.0018 % and steps 0.051 mV at tt on the drawn leaves.
 
 27. **The planted fault cf_same_side was not caught** (CI run of this landing, first try): with
     dh_switches' layout it had moved to the top's wiring and aimed at ``works``, whose step record is then
