@@ -148,6 +148,13 @@ missed are numbered under that row.
     edge, four stages long: opening 1.8 ns and closing 2.5 ns at tt on the extracted leaf (2.6 and 3.7 ns
     at ss_cold and ss_hot). gain_dc 0.0018 % and steps 0.051 mV at tt on the drawn leaves.
 
+27. **The planted fault cf_same_side was not caught** (CI run of this landing, first try): with
+    dh_switches' layout it had moved to the top's wiring and aimed at ``works``, whose step record is then
+    withheld; signoff counts a run that gives no value as an error, not as a caught fault. With the
+    measurement scripts now exiting 1 on what they cannot judge, the same held for the stability bench
+    when the frozen circuit latched. Fix: the prediction loop's DC loop gain is a project row
+    (dr1_prediction_loop, at least 1), which the fault fails by value (-206 to -506 at the ss and ff
+    corners), and loop_gain.py treats a latched frozen circuit as judged (no figure, exit 0).
 28. **gain_error 0.0255 % at ss_hot with the input CM at vcm + 0.1 V on the drawn leaves** (0.0193 % on
     the schematics, 0.0008 % at mid CM; block runs of gain_dc). Compensation off it read 0.105 %, so the
     compensation removed only 4/5 there (37x at tt). Cause: in hold the main inputs sit f(vcm - vin_cm)
@@ -159,14 +166,6 @@ missed are numbered under that row.
     lower at -70 mV, A0 +1.8 dB (opamp_ac, ss_hot); gain_dc 0.0162 % at ss_hot and 0.0051 % at ss_cold
     on the drawn leaves. Raising vcmi instead would have taken the same headroom from the tails, which
     had 69 mV at ss_cold.
-
-27. **The planted fault cf_same_side was not caught** (CI run of this landing, first try): with
-    dh_switches' layout it had moved to the top's wiring and aimed at ``works``, whose step record is then
-    withheld; signoff counts a run that gives no value as an error, not as a caught fault. With the
-    measurement scripts now exiting 1 on what they cannot judge, the same held for the stability bench
-    when the frozen circuit latched. Fix: the prediction loop's DC loop gain is a project row
-    (dr1_prediction_loop, at least 1), which the fault fails by value (-206 to -506 at the ss and ff
-    corners), and loop_gain.py treats a latched frozen circuit as judged (no figure, exit 0).
 
 ## Rows still missed
 
