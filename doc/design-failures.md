@@ -155,6 +155,7 @@ missed are numbered under that row.
     when the frozen circuit latched. Fix: the prediction loop's DC loop gain is a project row
     (dr1_prediction_loop, at least 1), which the fault fails by value (-206 to -506 at the ss and ff
     corners), and loop_gain.py treats a latched frozen circuit as judged (no figure, exit 0).
+
 28. **gain_error 0.0255 % at ss_hot with the input CM at vcm + 0.1 V on the drawn leaves** (0.0193 % on
     the schematics, 0.0008 % at mid CM; block runs of gain_dc). Compensation off it read 0.105 %, so the
     compensation removed only 4/5 there (37x at tt). Cause: in hold the main inputs sit f(vcm - vin_cm)
