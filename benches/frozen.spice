@@ -73,4 +73,40 @@ Rhtgp xsw.xmi2p.t htgp 1e9 noisy=0
 Rhtgn xsw.xmi2n.t htgn 1e9 noisy=0
 Rhtcp xsw.xmcfp.t htcp 1e9 noisy=0
 Rhtcn xsw.xmcfn.t htcn 1e9 noisy=0
+* Names for the decks' .nodeset lines on the boosted switches' inner nets: signoff maps an inner net on an
+* element line to the extracted netlist's name (xsw.xmi1p.t -> xsw.xmi1p_t), but not on a .nodeset line, and
+* ngspice stops at a .nodeset of a missing node whose value is an expression. Each 0 V source joins one
+* inner net to a name of this level, n_<switch>_<net>, which exists in both netlists.
+Vn_mi1p_t n_mi1p_t xsw.xmi1p.t 0
+Vn_mi1p_g n_mi1p_g xsw.xmi1p.g 0
+Vn_mi1p_bt n_mi1p_bt xsw.xmi1p.bt 0
+Vn_mi1p_nb n_mi1p_nb xsw.xmi1p.nb 0
+Vn_mi1n_t n_mi1n_t xsw.xmi1n.t 0
+Vn_mi1n_g n_mi1n_g xsw.xmi1n.g 0
+Vn_mi1n_bt n_mi1n_bt xsw.xmi1n.bt 0
+Vn_mi1n_nb n_mi1n_nb xsw.xmi1n.nb 0
+Vn_mfap_t n_mfap_t xsw.xmfap.t 0
+Vn_mfap_g n_mfap_g xsw.xmfap.g 0
+Vn_mfap_bt n_mfap_bt xsw.xmfap.bt 0
+Vn_mfap_nb n_mfap_nb xsw.xmfap.nb 0
+Vn_mfan_t n_mfan_t xsw.xmfan.t 0
+Vn_mfan_g n_mfan_g xsw.xmfan.g 0
+Vn_mfan_bt n_mfan_bt xsw.xmfan.bt 0
+Vn_mfan_nb n_mfan_nb xsw.xmfan.nb 0
+Vn_mi2p_t n_mi2p_t xsw.xmi2p.t 0
+Vn_mi2p_g n_mi2p_g xsw.xmi2p.g 0
+Vn_mi2p_bt n_mi2p_bt xsw.xmi2p.bt 0
+Vn_mi2p_nb n_mi2p_nb xsw.xmi2p.nb 0
+Vn_mi2n_t n_mi2n_t xsw.xmi2n.t 0
+Vn_mi2n_g n_mi2n_g xsw.xmi2n.g 0
+Vn_mi2n_bt n_mi2n_bt xsw.xmi2n.bt 0
+Vn_mi2n_nb n_mi2n_nb xsw.xmi2n.nb 0
+Vn_mcfp_t n_mcfp_t xsw.xmcfp.t 0
+Vn_mcfp_g n_mcfp_g xsw.xmcfp.g 0
+Vn_mcfp_bt n_mcfp_bt xsw.xmcfp.bt 0
+Vn_mcfp_nb n_mcfp_nb xsw.xmcfp.nb 0
+Vn_mcfn_t n_mcfn_t xsw.xmcfn.t 0
+Vn_mcfn_g n_mcfn_g xsw.xmcfn.g 0
+Vn_mcfn_bt n_mcfn_bt xsw.xmcfn.bt 0
+Vn_mcfn_nb n_mcfn_nb xsw.xmcfn.nb 0
 .ends dh_frozen

@@ -29,15 +29,15 @@ XH vdd 0 vcm ibias_h vdd_lo vdd_lo vdd_lo vdd_hi vdd_hi inp_h inn_h opo_h ono_h 
 +  mp_h mn_h cstp_h cstn_h ap_h an_h axp_h axn_h vcmi_h dh_frozen
 * starting guesses for the bootstrapped switches' nodes (cells/dh_switches.spice, dh_bst), which the
 * operating point otherwise may not find: closed (Mfa in hold, Mi1 in sample) at the tracked side plus
-* 0.94 vdd on the capacitor's top and the gate, open at vdd and 0
-.nodeset v(xh.xsw.xmfap.t)={(vdd/2+0.94*vdd) + 0*vdd} v(xh.xsw.xmfap.g)={(vdd/2+0.94*vdd)} v(xh.xsw.xmfap.bt)={vdd/2} v(xh.xsw.xmfap.nb)={vdd/2}
-.nodeset v(xh.xsw.xmfan.t)={(vdd/2+0.94*vdd) + 0*vdd} v(xh.xsw.xmfan.g)={(vdd/2+0.94*vdd)} v(xh.xsw.xmfan.bt)={vdd/2} v(xh.xsw.xmfan.nb)={vdd/2}
-.nodeset v(xh.xsw.xmi1p.t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xh.xsw.xmi1p.g)={0*(vdd/2+0.94*vdd)} v(xh.xsw.xmi1p.bt)={0*vdd/2} v(xh.xsw.xmi1p.nb)={0*vdd/2}
-.nodeset v(xh.xsw.xmi1n.t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xh.xsw.xmi1n.g)={0*(vdd/2+0.94*vdd)} v(xh.xsw.xmi1n.bt)={0*vdd/2} v(xh.xsw.xmi1n.nb)={0*vdd/2}
-.nodeset v(xs.xsw.xmfap.t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xs.xsw.xmfap.g)={0*(vdd/2+0.94*vdd)} v(xs.xsw.xmfap.bt)={0*vdd/2} v(xs.xsw.xmfap.nb)={0*vdd/2}
-.nodeset v(xs.xsw.xmfan.t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xs.xsw.xmfan.g)={0*(vdd/2+0.94*vdd)} v(xs.xsw.xmfan.bt)={0*vdd/2} v(xs.xsw.xmfan.nb)={0*vdd/2}
-.nodeset v(xs.xsw.xmi1p.t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.xsw.xmi1p.g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.xsw.xmi1p.bt)={(1-0)*vdd/2} v(xs.xsw.xmi1p.nb)={(1-0)*vdd/2}
-.nodeset v(xs.xsw.xmi1n.t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.xsw.xmi1n.g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.xsw.xmi1n.bt)={(1-0)*vdd/2} v(xs.xsw.xmi1n.nb)={(1-0)*vdd/2}
+* 0.94 vdd on the capacitor's top and the gate, open at vdd and 0 (named as in frozen.spice, n_<switch>_<net>)
+.nodeset v(xh.n_mfap_t)={(vdd/2+0.94*vdd) + 0*vdd} v(xh.n_mfap_g)={(vdd/2+0.94*vdd)} v(xh.n_mfap_bt)={vdd/2} v(xh.n_mfap_nb)={vdd/2}
+.nodeset v(xh.n_mfan_t)={(vdd/2+0.94*vdd) + 0*vdd} v(xh.n_mfan_g)={(vdd/2+0.94*vdd)} v(xh.n_mfan_bt)={vdd/2} v(xh.n_mfan_nb)={vdd/2}
+.nodeset v(xh.n_mi1p_t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xh.n_mi1p_g)={0*(vdd/2+0.94*vdd)} v(xh.n_mi1p_bt)={0*vdd/2} v(xh.n_mi1p_nb)={0*vdd/2}
+.nodeset v(xh.n_mi1n_t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xh.n_mi1n_g)={0*(vdd/2+0.94*vdd)} v(xh.n_mi1n_bt)={0*vdd/2} v(xh.n_mi1n_nb)={0*vdd/2}
+.nodeset v(xs.n_mfap_t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xs.n_mfap_g)={0*(vdd/2+0.94*vdd)} v(xs.n_mfap_bt)={0*vdd/2} v(xs.n_mfap_nb)={0*vdd/2}
+.nodeset v(xs.n_mfan_t)={0*(vdd/2+0.94*vdd) + (1-0)*vdd} v(xs.n_mfan_g)={0*(vdd/2+0.94*vdd)} v(xs.n_mfan_bt)={0*vdd/2} v(xs.n_mfan_nb)={0*vdd/2}
+.nodeset v(xs.n_mi1p_t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.n_mi1p_g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.n_mi1p_bt)={(1-0)*vdd/2} v(xs.n_mi1p_nb)={(1-0)*vdd/2}
+.nodeset v(xs.n_mi1n_t)={(1-0)*(vdd/2+0.94*vdd) + (1-(1-0))*vdd} v(xs.n_mi1n_g)={(1-0)*(vdd/2+0.94*vdd)} v(xs.n_mi1n_bt)={(1-0)*vdd/2} v(xs.n_mi1n_nb)={(1-0)*vdd/2}
 * the boosted Mi2 and Mcf get none: with the same guesses the operating point at ff_hot did not converge
 Vohp outp_h opo_h 0
 Vohn outn_h ono_h 0

@@ -15,15 +15,15 @@ Rsn inn vcm 50
 XF vdd 0 vcm ibias ph1 ph1e ph1a ph2 ph2s inp inn opo ono outp outn mp mn cstp cstn ap an axp axn vcmi dh_frozen
 * starting guesses for the bootstrapped switches' nodes (cells/dh_switches.spice, dh_bst), which the
 * operating point otherwise may not find: closed (Mfa in hold, Mi1 in sample) at the tracked side plus
-* 0.94 vdd on the capacitor's top and the gate, open at vdd and 0
-.nodeset v(xf.xsw.xmfap.t)={hold*(vdd/2+0.94*vdd) + (1-hold)*vdd} v(xf.xsw.xmfap.g)={hold*(vdd/2+0.94*vdd)} v(xf.xsw.xmfap.bt)={hold*vdd/2} v(xf.xsw.xmfap.nb)={hold*vdd/2}
-.nodeset v(xf.xsw.xmfan.t)={hold*(vdd/2+0.94*vdd) + (1-hold)*vdd} v(xf.xsw.xmfan.g)={hold*(vdd/2+0.94*vdd)} v(xf.xsw.xmfan.bt)={hold*vdd/2} v(xf.xsw.xmfan.nb)={hold*vdd/2}
-.nodeset v(xf.xsw.xmi1p.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi1p.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi1p.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi1p.nb)={(1-hold)*vdd/2}
-.nodeset v(xf.xsw.xmi1n.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi1n.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi1n.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi1n.nb)={(1-hold)*vdd/2}
-.nodeset v(xf.xsw.xmi2p.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi2p.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi2p.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi2p.nb)={(1-hold)*vdd/2}
-.nodeset v(xf.xsw.xmi2n.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmi2n.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmi2n.bt)={(1-hold)*vdd/2} v(xf.xsw.xmi2n.nb)={(1-hold)*vdd/2}
-.nodeset v(xf.xsw.xmcfp.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmcfp.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmcfp.bt)={(1-hold)*vdd/2} v(xf.xsw.xmcfp.nb)={(1-hold)*vdd/2}
-.nodeset v(xf.xsw.xmcfn.t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.xsw.xmcfn.g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.xsw.xmcfn.bt)={(1-hold)*vdd/2} v(xf.xsw.xmcfn.nb)={(1-hold)*vdd/2}
+* 0.94 vdd on the capacitor's top and the gate, open at vdd and 0 (named as in frozen.spice, n_<switch>_<net>)
+.nodeset v(xf.n_mfap_t)={hold*(vdd/2+0.94*vdd) + (1-hold)*vdd} v(xf.n_mfap_g)={hold*(vdd/2+0.94*vdd)} v(xf.n_mfap_bt)={hold*vdd/2} v(xf.n_mfap_nb)={hold*vdd/2}
+.nodeset v(xf.n_mfan_t)={hold*(vdd/2+0.94*vdd) + (1-hold)*vdd} v(xf.n_mfan_g)={hold*(vdd/2+0.94*vdd)} v(xf.n_mfan_bt)={hold*vdd/2} v(xf.n_mfan_nb)={hold*vdd/2}
+.nodeset v(xf.n_mi1p_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mi1p_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mi1p_bt)={(1-hold)*vdd/2} v(xf.n_mi1p_nb)={(1-hold)*vdd/2}
+.nodeset v(xf.n_mi1n_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mi1n_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mi1n_bt)={(1-hold)*vdd/2} v(xf.n_mi1n_nb)={(1-hold)*vdd/2}
+.nodeset v(xf.n_mi2p_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mi2p_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mi2p_bt)={(1-hold)*vdd/2} v(xf.n_mi2p_nb)={(1-hold)*vdd/2}
+.nodeset v(xf.n_mi2n_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mi2n_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mi2n_bt)={(1-hold)*vdd/2} v(xf.n_mi2n_nb)={(1-hold)*vdd/2}
+.nodeset v(xf.n_mcfp_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mcfp_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mcfp_bt)={(1-hold)*vdd/2} v(xf.n_mcfp_nb)={(1-hold)*vdd/2}
+.nodeset v(xf.n_mcfn_t)={(1-hold)*(vdd/2+0.94*vdd) + (1-(1-hold))*vdd} v(xf.n_mcfn_g)={(1-hold)*(vdd/2+0.94*vdd)} v(xf.n_mcfn_bt)={(1-hold)*vdd/2} v(xf.n_mcfn_nb)={(1-hold)*vdd/2}
 * op-amp inputs joined to their nets
 Vjmp mp cstn 0
 Vjmn mn cstp 0
