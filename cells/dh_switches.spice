@@ -205,7 +205,7 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.1
 *    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
 *    within ~30 ps at every corner (switch_ron: gate_skew_ps). Delay ph1 -> g1 about 130 ps (tt).
 XD1  ph1  g1  vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
-XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
+XD2  ph2  g2  g2b vdd vss dh_drv wna=2 wpa=6 wnd=1.5 wpd=3 wnt=8 wpt=18 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2
 * booster timing (dh_bdly), one for each pair of like switches (p and n), so every timing cell drives

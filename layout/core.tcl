@@ -1220,7 +1220,7 @@ proc dh_switches {} {
     set linked {}
     # driver row
     set centre [concat [sw_buf xd1 ph1 g1 1 2 2 4] [sw_buf xd1e ph1e g1e 1 2 2 4] \
-        [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 1 3 1.5 3 4 9 6 18] \
+        [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 2 6 1.5 3 8 18 6 18] \
         [sw_drv xds2 ph2 s2 s2b 1 2 1 2 2 4.5 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
     lappend rows [list $centre [sw_row0 p cgbp cfon xp axp cstp] [sw_row0 n cgbn cfop xn axn cstn]]
     foreach {xw aw bw xe ae be bd wcb wn} $bsts {
