@@ -197,16 +197,14 @@ XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 .subckt dh_switches vdd vss inp inn op on csbp csbn cstp cstn cgbp cgbn xp xn cfop cfon axp axn vcm vcmi
 + ph1 ph1e ph1a ph2 s1 s1b s2 s2b
 
-* -- drivers. Loads (gate width at L = 0.15): g1 9 um (three timing cells) and about 100 fF of its drawn
-*    wiring (XD1 4 / 8 um); g2 32 um, g2b 66 um; g1e
-*    28 um, g1a 12 um. (The ph2 stages were sized for the bulk-switched Mfa TG, 66 / 166 um; with the
-*    boosted switch they are kept as they were: the skew stays within 30 ps and the edges only get
-*    faster.) Final stages at Wp = 2.25 to 3 Wn so rise and fall match at ss_cold
-*    (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement fell there); the first
-*    inverter and the last NMOS of the true path trimmed so both edges of both gates cross vdd/2
-*    within ~30 ps at every corner (switch_ron: gate_skew_ps).
+* -- drivers. Loads (gate width at L = 0.15): g1 9 um (three timing cells); g2 32 um, g2b 66 um; g1e
+*    28 um, g1a 12 um; and 70 to 110 fF of drawn wiring on each. Final stages at Wp = 2.25 to 3 Wn so
+*    rise and fall match at ss_cold (with Wp = 2 Wn the true gate rose 40 to 90 ps after its complement
+*    fell there). XD2's true path (two inverters) is twice as strong as its complement path (pass gate,
+*    inverter) needs on the schematic: with the drawn wiring g2 came 108 ps (tt) to 142 ps (ss_cold)
+*    after g2b at the first sizes, 16 to 20 ps now (switch_ron: gate_skew_ps, extracted).
 XD1  ph1  g1  vdd vss dh_buf wna=2 wpa=4 wnt=4 wpt=8
-XD2  ph2  g2  g2b vdd vss dh_drv wna=1 wpa=3 wnd=1.5 wpd=3 wnt=4 wpt=9 wnc=6 wpc=18
+XD2  ph2  g2  g2b vdd vss dh_drv wna=2 wpa=6 wnd=1.5 wpd=3 wnt=8 wpt=18 wnc=6 wpc=18
 XD1E ph1e g1e vdd vss dh_buf wna=1 wpa=2 wnt=2 wpt=4
 XD1A ph1a g1a vdd vss dh_buf wna=1 wpa=2 wnt=1 wpt=2
 * booster timing (dh_bdly), one for each pair of like switches (p and n), so every timing cell drives
