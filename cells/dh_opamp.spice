@@ -31,8 +31,8 @@ XM6 x1n cmc vss vss sky130_fd_pr__nfet_01v8 W=34.29 L=2 nf=1 ad=9.9441 as=9.9441
 * second stage: NMOS common source, 350 uA, 5.8 uA/um at L = 0.5; its vgs sets x1. Wide for a low x1:
 * in hold the main inputs sit up to 85 mV under vcmi, and with x1 fixed the main pair's vsd shrinks by
 * as much; at 40 um A fell 8 % over 70 mV there and the gain error at ss_hot, input CM vcm + 0.1 V,
-* read 0.0255 % (gain_dc, drawn leaves); at 60 um 6 % and A0 +1.8 dB (opamp_ac, ss_hot). Its noise at
-* the array is set by the output capacitance, not by gm7 (noise, ff_hot).
+* read 0.0255 % (gain_dc, drawn leaves); at 60 um 6 % and A0 +1.8 dB (opamp_ac, ss_hot). gm7 sets the
+* hold loop's crossover with the output capacitors (below), which grew with it.
 XM7 op x1p vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XM8 on x1n vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * second-stage loads: PMOS from vbp, 350 uA (17.5 x the bias diode), L = 1
@@ -56,14 +56,17 @@ XCC2A zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCC2B zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCC2C zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCC2D zn on sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-* differential load, 5.5 pF across the outputs as four 26.1 x 26.1 um units, two each way round so both
-* outputs see the same plate parasitics. It bounds the second stage's noise bandwidth (noise, ff_hot,
-* Cs 4 pF, first-cut pairs: hold part 168 uV without, 136 uV with 1.9 pF); it adds no common-mode load,
-* so the CM loops keep their margin.
+* differential load, 8.2 pF across the outputs as six 26.1 x 26.1 um units, three each way round so both
+* outputs see the same plate parasitics. With the outputs this heavily loaded the hold loop's crossover
+* is gm7 / C, not gm1 / Cc, so this sets the second stage's noise bandwidth (hold part at tt, schematics:
+* 108 uV with 5.5 pF and M7 60 um, 96.8 uV with 8.2 pF; opamp_ac hold GBW at ss_hot 82.5 and 61.5 MHz).
+* It adds no common-mode load, so the CM loops keep their margin.
 XCD1A op on sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
 XCD1B op on sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
 XCD2A on op sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
 XCD2B on op sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
+XCD1C op on sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
+XCD2C on op sky130_fd_pr__cap_mim_m3_1 W=26.1 L=26.1 MF=1
 * start-up (thesis 3.4.2): long narrow NMOS from vdd into each first-stage output, gate at vrz.
 * In operation vgs = vrz - v(x1) is below its threshold (body effect, vsb = v(x1)): off. With the outputs
 * at the rail the pairs are cut off and the CMFB turns the loads off; x1 falls to ground, vgs = vrz and

@@ -140,7 +140,7 @@ XMB2 bt bd  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMB0 bt bds vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT  t  g   vdd t   sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8  g  p   t   t   sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPU p  ons vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPU p  ons vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 p  ons bt  nb  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMG1 g  vdd n1  n1  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMG0 n1 gd  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -187,8 +187,8 @@ XN5  ons  ob3  z   vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 XN6  z    bds  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP5  ons  ob3  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP6  ons  bds  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN3  gd   ox   vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4  gd   bde  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3  gd   ox   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4  gd   bde  vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3  y    bde  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4  gd   ox   y   vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dh_bdly
@@ -214,8 +214,8 @@ XBD3 g1 bd3 bds3 ons3 gd3 vdd vss dh_bdly
 XBD4 g1 bd4 bds4 ons4 gd4 vdd vss dh_bdly
 XBD2 g2 bd2 bds2 ons2 gd2 vdd vss dh_bdly
 * CMFB phases (s1 = ph1, s2 = ph2 with complements); load unknown here, assumed <= 100 fF
-XDS1 ph1  s1  s1b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 wpc=4.5
-XDS2 ph2  s2  s2b vdd vss dh_drv wna=1 wpa=2 wnd=1 wpd=2 wnt=2 wpt=4.5 wnc=1.5 wpc=4.5
+XDS1 ph1  s1  s1b vdd vss dh_drv wna=2 wpa=4 wnd=1 wpd=2 wnt=4 wpt=9 wnc=1.5 wpc=4.5
+XDS2 ph2  s2  s2b vdd vss dh_drv wna=2 wpa=4 wnd=1 wpd=2 wnt=4 wpt=9 wnc=1.5 wpc=4.5
 
 * -- inp side
 XMI1P inp  csbp ons1 gd1 bd1 bds1 vdd vss dh_bst wn=12 wcb=17.2

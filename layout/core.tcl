@@ -851,9 +851,9 @@ proc dh_opamp {} {
     }
 
     # -- MIM rows, each over its own channel: two rows of Cc units, p and n side by side at the centre
-    # line (top plate on z), then the output capacitors' units (two each way round). Tops drop on met4
+    # line (top plate on z), then the output capacitors' units (three each way round). Tops drop on met4
     # then met3, bottoms on met3, to the channel under their row. Units: the kit's generator draws at most
-    # 30 um, so Cc is four 22.2 um units a side and each output capacitor two 26.1 um units.
+    # 30 um, so Cc is four 22.2 um units a side and each output capacitor three 26.1 um units.
     set k 0
     foreach row {{22.2 zp op zn on} {22.2 zp op zn on} {26.1 op on on op}} {
         lassign $row u tw bw te be
@@ -863,7 +863,7 @@ proc dh_opamp {} {
         set ya [expr {$y + 5.0}]
         set wu [expr {$u + 1.86}]
         foreach side {-1 1} {
-            for {set i 0} {$i < 2} {incr i} {
+            for {set i 0} {$i < ($k == 3 ? 3 : 2)} {incr i} {
                 set x0 [expr {$side < 0 ? -1.5 - ($i + 1) * $wu - $i * 3.0 : 1.5 + $i * ($wu + 3.0)}]
                 set c [expr {$k < 3 ? ($side < 0 ? "XCC1" : "XCC2") : ($side < 0 ? "XCD1" : "XCD2")}][string index ABCD [expr {$k == 2 ? $i + 2 : $i}]]
                 lassign [expr {$side < 0 ? [list $tw $bw] : [list $te $be]}] tnet bnet
@@ -1123,7 +1123,7 @@ proc sw_bst {x a b ons gd bd bds wn wcb} {
         [sw_n ${f}_MRW 1 [list $nb vss] $gd vss] [sw_n ${f}_MG0 1 [list $n1 vss] $gd vss] \
         [sw_n ${f}_MB2 2 [list $bt vss] $bd vss] [sw_n ${f}_MB0 8 [list $bt vss] $bds vss] [list gap 3.0] \
         [sw_p ${f}_MGP 4 [list $n1 vdd] $gd vdd] [list dnw [sw_n ${f}_MG1 6 [list $g $n1] vdd $n1]] \
-        [list gap 4.5] [sw_p ${f}_MPU 1 [list $p vdd] $ons vdd] \
+        [list gap 4.5] [sw_p ${f}_MPU 2 [list $p vdd] $ons vdd] \
         [list dnw [sw_n ${f}_MP1 0.42 [list $p $bt] $ons $nb] [sw_n ${f}_MB1 1 [list $bt $a] $g $nb] \
              [sw_n ${f}_MTW 1 [list $nb $a] $g $nb] [sw_n ${f}_MS $wn [list $b $a] $g $nb]] \
         [list gap 4.5] [sw_p ${f}_M8 8 [list $g $t] $p $t] [sw_p ${f}_MT 2 [list $t vdd] $g $t] \
@@ -1155,7 +1155,7 @@ proc sw_bdly {x on bd bds ons gd} {
         [sw_n ${f}_N2 2 [list vss $nx] $d3 vss] [sw_n ${f}_N1 2 [list $nx $bd] $ox vss] \
         [sw_p ${f}_P2 2 [list vdd $bd] $d3 vdd] [sw_p ${f}_P1 2 [list vdd $bd] $ox vdd]
     lappend r [list gap 8.0]
-    lappend r [sw_n ${f}_N3 2 [list $gd vss] $ox vss] [sw_n ${f}_N4 2 [list $gd vss] $bde vss] \
+    lappend r [sw_n ${f}_N3 1 [list $gd vss] $ox vss] [sw_n ${f}_N4 1 [list $gd vss] $bde vss] \
         [sw_p ${f}_P4 2 [list $gd $ny] $ox vdd] [sw_p ${f}_P3 2 [list $ny vdd] $bde vdd]
     foreach i {I6 I7 I8 I9 I10} { lappend r {*}$inv($i) }
     return $r
@@ -1218,8 +1218,8 @@ proc dh_switches {} {
     set linked {}
     # driver row
     set centre [concat [sw_buf xd1 ph1 g1 2 4 4 8] [sw_buf xd1e ph1e g1e 1 2 2 4] \
-        [sw_drv xds1 ph1 s1 s1b 1 2 1 2 2 4.5 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 2 6 1.5 3 8 18 6 18] \
-        [sw_drv xds2 ph2 s2 s2b 1 2 1 2 2 4.5 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
+        [sw_drv xds1 ph1 s1 s1b 2 4 1 2 4 9 1.5 4.5] [sw_drv xd2 ph2 g2 g2b 2 6 1.5 3 8 18 6 18] \
+        [sw_drv xds2 ph2 s2 s2b 2 4 1 2 4 9 1.5 4.5] [sw_buf xd1a ph1a g1a 1 2 1 2]]
     lappend rows [list $centre [sw_row0 p cgbp cfon xp axp cstp] [sw_row0 n cgbn cfop xn axn cstn]]
     foreach {xw aw bw xe ae be bd wcb wn} $bsts {
         set k [string index $bd end]
