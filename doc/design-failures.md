@@ -94,6 +94,20 @@ missed are numbered under that row.
     (trapezoidal, the first breakpoint after 130 ns), and with Gear integration ran past 30 minutes a
     corner. The cycle runs as its own bench, boost_stress (about 4 minutes a corner). Cause not found.
 
+29. **boost_stress on the drawn dh_switches: 93.8 mV at tt** (limit 50; 40.5 mV on the schematic; block
+    runs). Every pair over the limit held M8's gate p: p lagged the bottom plate bt through the 0.42 um
+    MP1 as Cb lifted t (t - p 1.894 V), and was kicked to 1.865 V while the switch was open; the gate
+    node's wiring also lowered the boost k from 0.943 to 0.881. Attempts (boost_over_vdd_mv, drawn leaf):
+    (1) the timing cells sized for their wiring (design failure 26, vi): 73.1 mV at tt, 162 mV at ss_cold
+    (sign-off run of the drawn leaves, interim); worst pairs p - ons and p - bt: the faster fall of gd lifts
+    g through MG1 faster, and g's rise couples into p through M8, over a 1 um MPU; (2) MPU 2 um and gd's
+    pull-downs back to 1 um: p's peak 1.877 to 1.842 V (a leaf probe, tt), but 87.3 mV at tt and 90.1 mV
+    at ff_cold (block runs): the pair now over is bt - g (1.887 V) as MB2 pulls bt down on the sharper bd
+    edge faster than g follows through M8, and n1 - gd (1.854 V); (3) the figure of the final sign-off
+    run is in the review table (R-1). Missed: pending (boost_stress) with these attempts; what is left is
+    to pace MB2 to g (MB2 on its own slower edge, or a wider M8), which moves the opening time that the
+    gain error needs.
+
 ## The prediction path's tracking (design review R-9)
 
 19. **sine_track at ss_cold: 57.7 dB SFDR**, the worst spur the 7th harmonic of the held error (0.78 mV;
@@ -167,6 +181,12 @@ missed are numbered under that row.
     lower at -70 mV, A0 +1.8 dB (opamp_ac, ss_hot); gain_dc 0.0162 % at ss_hot and 0.0051 % at ss_cold
     on the drawn leaves. Raising vcmi instead would have taken the same headroom from the tails, which
     had 69 mV at ss_cold.
+
+30. **The planted fault cf_same_side gave no value once dh_switches was simulated on its extraction**
+    (interim sign-off run: the stability bench stopped, "no such vector"): the patch changed the
+    schematic only, which the drawn leaf's extraction no longer follows. Fix: the patch draws the same
+    slip in layout/core.tcl (Mcf's tracked sides swapped), so the leaf still matches and the slip reaches
+    the simulated netlist.
 
 ## Rows still missed
 
@@ -251,6 +271,11 @@ missed are numbered under that row.
   the vss shield under the Cs top-plate tracks: 144.5 uV (f 0.718); with the boosted Mi2 and Mcf of
   design review R-9: 144.4 uV. Missed: pending with this figure, by the specification's Cs; attempt
   10's Cs of 5 pF is the remedy found.
+- Attempt 15, with dh_switches drawn too: the second stage 60 um (design failure 28) raised the hold
+  part from 105.0 to 116.2 uV at tt (extracted; 146.1 uV in all): with 5.5 pF across the outputs the hold
+  loop's crossover is gm7 / C, so a stronger second stage widened the noise band (hold GBW 65 to 82 MHz,
+  opamp_ac, ss_hot). The output capacitors raised to 8.2 pF (six units) with it: 129.8 uV at tt on the
+  schematics (hold part 96.8 uV; GBW 61.5 MHz at ss_hot); the sign-off run's figures are in the README.
 
 ### comp_gain (stretch, at least 8; met now)
 - 6.35 at tt (sign-off run): compensated 0.0079 %, uncompensated 0.037 %.
@@ -277,6 +302,19 @@ missed are numbered under that row.
   about 0.4 ns; the rest (where Mc1 turns off on its gate's edge, the Cg branch's load on the 50 ohm) is
   not yet measured. A fixed delay is no error for the ADC, but its spread with signal would be; the
   tracking linearity (architecture, switch budgets) is to be measured with the model's SFDR run.
-- **At ff, 1.62 V, -40 C (a crossing, make crossings) the whole circuit stops working**: gain_dc's output
-  common mode leaves vcm by 448 mV at the sixth cycle, and bias_op's tail margin at the high hold CM is
-  17 mV (budget 50). Not yet traced (signoff/pending, crossing_ff_lowv_cold).
+- **At ff, 1.62 V, -40 C (a crossing, make crossings) the output CM latched at vdd** (gain_dc withheld:
+  +448 mV at cycle 6 with vin_cm = vcm - 0.1 V; bias_op: auxiliary tail margin 17 mV, main 41 mV; schematics
+  before this landing's changes). Mechanism (scratch copies of the run deck): in hold a CM rise lifts the
+  main inputs through Cs and starves the main tail; once the kick at the start of the hold pushed the tail
+  into triode, that positive CM path beat the CMFB and the outputs stayed at vdd until ph1. The tail starts
+  too close to the edge there because vcmi's replica (0.42/0.5 um, 0.45 V overdrive) loses 42 mV more vsg
+  than the pairs from ss to ff, and its 15 - 5 uA current falls 16 % at 1.62 V; the locked ff corners
+  (1.98 V) hide it. A 6/2 um replica on a 25 uA sink mended the crossing (0.0046 %, tail 53 mV) but left
+  ss_cold's tail at 49 mV and was tried before the second stage and the booster timing changed; it is
+  not adopted, and the crossing stays on the pending list (crossing_ff_lowv_cold). The first hold after
+  reset latches the same way at several corners on the schematics (a run-in cycle, which no figure
+  judges).
+- **The frozen benches' loop gain above 30 MHz depends on how ngspice reaches the operating point**
+  (stab_hold at tt, schematics): any added element let direct Newton converge where the deck needed gmin
+  stepping, and pm_dm moved from 74.51 to 73.92 degrees with operating points 0.19 mV apart; `.option
+  noopiter` restores the old figure. Some node is only weakly set at DC (the 10 GH and 1 Gohm helpers).
