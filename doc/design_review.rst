@@ -6,8 +6,8 @@ DR-12), of the second review of the plan (cases 1 to 3) and of the review of the
 (R-1 to R-9), with the test or run that covers it and what it showed. "The sign-off run" is the CI run of
 this landing (``make test`` on a clean clone: ``signoff run`` on each configuration in signoff/, at the five
 corners of the locked limits: tt; ss 1.62 V at -40 C and 125 C; ff 1.98 V at -40 C and 125 C), with
-dh_caps, dh_cmfb and dh_opamp simulated on their extracted netlists and dh_switches and dh_bias on their
-schematics; its figures are in ``build/signoff/donner_hold/spec/table.md``. "Block runs" are ``signoff sim
+dh_caps, dh_cmfb, dh_opamp and dh_switches simulated on their extracted netlists and dh_bias on its
+schematic; its figures are in ``build/signoff/donner_hold/spec/table.md``. "Block runs" are ``signoff sim
 signoff/donner_hold.toml BENCH --corner C`` of one bench at one corner, run while the blocks were designed;
 their figures are quoted as they were printed then. Rows DR-1 to DR-12 and cases 1 to 3 keep what the first
 landing showed, with what changed since added at the end of a row.
@@ -109,7 +109,7 @@ Review of the first landed circuit
    * - R-1
      - boosted switches overstress 1.8 V devices
      - boost_stress (the boosted switches through the cycle at nine levels of the swing, both edges; every pair of terminals of every device of dh_bst, and Cb): project row ``boost_stress``, boost_over_vdd_mv at most 50 mV at every corner
-     - before: MG1 (the gate-discharge cascode) 2.035 V at ss_cold (+414 mV over vdd); counted over every terminal pair, its drain to bulk saw the boosted gate itself, +1120 mV (scratch stress run). Fixed in dh_bst: the bootstrap capacitor's bottom plate is pulled down first and the gate follows it through M8; the discharge starts from about vdd after a delay line; MG1 in its own p-well at its source. Block runs: +38.4 mV (ss_hot) to +43.3 mV (ff_cold); interim sign-off run on the same circuit: 38.4 to 43.3 mV. Departure from the specification's complementary sampling switches, with its evidence: at ss, 1.62 V, -40 C a 10/0.15 um TG near 0.93 V has almost no conductance; 26/78 um TGs for Mi1 and Mfa gave 0.044 % gain error and 0.27 mV sample error there; ten-fold TGs are estimated at about 64 dB SFDR at 2.4 MHz (R-5); 10/30 um TGs for Mi2 and Mcf gave 57.7 dB in sine_track at ss_cold (R-9). Mi1, Mfa, Mi2 and Mcf are gate-boosted NMOS
+     - before: MG1 (the gate-discharge cascode) 2.035 V at ss_cold (+414 mV over vdd); counted over every terminal pair, its drain to bulk saw the boosted gate itself, +1120 mV (scratch stress run). Fixed in dh_bst: the bootstrap capacitor's bottom plate is pulled down first and the gate follows it through M8; the discharge starts from about vdd after a delay line; MG1 in its own p-well at its source. Block runs: +38.4 mV (ss_hot) to +43.3 mV (ff_cold); interim sign-off run on the same circuit: 38.4 to 43.3 mV. Departure from the specification's complementary sampling switches, with its evidence: at ss, 1.62 V, -40 C a 10/0.15 um TG near 0.93 V has almost no conductance; 26/78 um TGs for Mi1 and Mfa gave 0.044 % gain error and 0.27 mV sample error there; ten-fold TGs are estimated at about 64 dB SFDR at 2.4 MHz (R-5); 10/30 um TGs for Mi2 and Mcf gave 57.7 dB in sine_track at ss_cold (R-9). Mi1, Mfa, Mi2 and Mcf are gate-boosted NMOS This landing, dh_switches drawn (sign-off run, its extracted netlist): 87.3 mV at tt, 53.0 mV (ff_hot) to 170.1 mV (ss_cold): the drawn wiring and the booster edges sped up for it (design failure 26) push p, g, bt and n1 over; missed, pending with two recorded attempts (design failure 29)
    * - R-2
      - output common mode dips 188 to 332 mV at the start of hold
      - steps prints ``cm_excursion_hold_mv`` (worst excursion of the output CM from vcm between the ph2 rise and the read); scratch copies of steps at tt (the SAR switch held open; Mfa's booster fed from an ideal copy of the output)
@@ -141,7 +141,7 @@ Review of the first landed circuit
    * - R-9
      - the prediction path's tracking distortion reaches the sample
      - sine_track: 2.4 MHz = 12/25 fs, 1.2 Vpp, 25 coherent held samples after two run-in cycles; benches/spectrum.py prints ``hd3_err_mv`` (third harmonic of held minus input) and ``sfdr_db`` of the held samples; no row uses it
-     - with 10/30 um TGs: ss_cold 0.171 mV and 57.7 dB, the worst spur the 7th harmonic (0.78 mV: a dead zone near 0.93 V). Mi2 and Mcf gate-boosted (5 um, Cb 0.29 pF, each pair with its own timing cell): ss_cold 0.0073 mV and 91.4 dB, ss_hot 0.0142 mV and 89.6 dB (block runs). gain_dc, steps and stab_sample stayed met
+     - with 10/30 um TGs: ss_cold 0.171 mV and 57.7 dB, the worst spur the 7th harmonic (0.78 mV: a dead zone near 0.93 V). Mi2 and Mcf gate-boosted (5 um, Cb 0.29 pF, each pair with its own timing cell): ss_cold 0.0073 mV and 91.4 dB, ss_hot 0.0142 mV and 89.6 dB (block runs). gain_dc, steps and stab_sample stayed met. Not rerun on the drawn dh_switches
 
 The drawn core
 --------------
@@ -161,9 +161,9 @@ The drawn core
    * - dh_opamp drawn (common-centroid crosses with dummies, guard rings)
      - signoff/dh_opamp.toml: DRC, LVS, extraction; row a0_main (opamp_ac on the extracted netlist, at least 52 dB)
      - 64.4 dB at ss_hot with the 200/0.5 um pair (block run); DRC, LVS and extraction pass with the 140/0.35 um pair of this landing (make layout)
-   * - dh_switches drawn
-     - layout/core.tcl draws it (make layout); not signed off: see signoff/pending, drawn_switches
-     - matched its schematic without wire loads and DRC clean (block run); on its extracted netlist gain_error 0.0308 % and sample_error 0.479 mV at tt, so every row simulates its schematic with wire loads
+   * - dh_switches drawn (mirrored p/n, switched and bulk-tied p-wells in deep n-well, each bootstrap capacitor beside its switch)
+     - signoff/dh_switches.toml: DRC, LVS, extraction; row ron_mc1 (benches/switch_mc1.spice, at most 200 ohm); every locked row simulates its extracted netlist
+     - SIGNOFF PASS (block run of the configuration): Mc1 75.5 ohm at tt, 138.0 ohm at ss_hot. On its extraction the boosters' timing cells, sized for the schematic, opened a boosted gate 5.1 ns after ph1 and let gain_dc's input step reach the floating Cs top plate (0.0308 % at tt); sized for the drawn wiring: 0.0012 % at tt, worst 0.0156 % at ss_hot, sample error worst 0.248 mV (sign-off run; design failure 26). The ph2 driver's skew on the drawn wiring 108 ps, now 16 to 20 ps; the CMFB drivers' 112 ps at ss_cold, now 94 ps (switch_ron, block runs). boost_stress is missed on the drawn leaf: 53 to 170 mV (pending; design failure 29)
 
 Crossings of the ranges
 -----------------------
@@ -184,7 +184,7 @@ corner; gain_dc with this landing's circuit).
      - as the locked ss_cold: switch_ron (before R-9) Mi2 and Mcf 3564 ohm, resets 8250 ohm against 500 and 1000; bias_op tail margin 55 mV
    * - ff, 1.62 V, -40 C
      - opamp_ac, bias_op, gain_dc
-     - A0 68.4 dB, PM 72.5 degrees; bias_op tail margin at the high hold CM 17 mV against the 50 mV budget; gain_dc withheld: the output CM leaves vcm by 448 mV at cycle 6. **The circuit stops working here**: pending (crossing_ff_lowv_cold), cause not yet found
+     - A0 68.4 dB, PM 72.5 degrees; bias_op tail margin at the high hold CM 17 mV against the 50 mV budget; gain_dc withheld: the output CM leaves vcm by 448 mV at cycle 6. **The circuit stops working here**: pending (crossing_ff_lowv_cold). Mechanism since found (scratch runs): a CM rise in hold starves the main tail through Cs, a positive CM path that beats the CMFB once the tail leaves saturation; vcmi's replica loses 42 mV more vsg than the pairs from ss to ff. A candidate replica (6/2 um, 25 uA) mended it (0.0046 %, tail 53 mV) but left ss_cold's tail at 49 mV; not adopted, and the crossings were not rerun on this landing's circuit (design failures, findings)
    * - ff, 1.62 V, 125 C
      - opamp_ac, bias_op
      - A0 62.4 dB, GBW 89 MHz, PM 73.0 degrees; tail margin 65 mV
