@@ -24,7 +24,7 @@ d_cosim and Verilator.
    | auxiliary pair (ap, an, k = 0.46) into shared |                   + k A [v(ap) - v(an)]
    | NMOS loads (cmc), NMOS second stage, Miller   |
    | Cc 4.0 pF with a triode nulling NMOS (vrz),   |---- outp, outn --> SAR switch (ph2s) --> 2 pF array
-   | 5.5 pF across the outputs                     |
+   | 8.2 pF across the outputs                     |
    +-----------------------------------------------+                                      + comparator
    dh_cmfb: switched-capacitor CMFB (sense caps, refresh caps to vcm / vcmb in ph2) -> cmc
    dh_bias: 20 uA drawn out of ibias (= vbp) -> vcmb, vrz, vcmi (replica of the auxiliary pair, follower)
@@ -39,60 +39,68 @@ flip-around sample-and-hold.
 
 ## Results
 
-Every locked row of the specification from the sign-off run of this landing (`.ci/run` on a clean clone,
-2026-12-24, 18.7 minutes on 8 cores: `make test`, whose figures are in `build/signoff/donner_hold/spec/table.md` and
-`values.csv`). Netlists: dh_caps, dh_cmfb and dh_opamp on their extracted layouts (capacitance only);
-dh_switches (drawn, not yet signed off on its layout) and dh_bias (a schematic by the architecture) on
-their schematics with wire loads. signoff's table labels every row "on the schematic" because two leaves
-are schematics. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at
--40 C (ff_cold) and 125 C (ff_hot).
+Every locked row of the specification from the sign-off run of this landing (`signoff run
+signoff/donner_hold.toml` on this landing's circuit, 2026-12-24; `make test` runs the same, and its
+figures are in `build/signoff/donner_hold/spec/table.md` and `values.csv`). Netlists: dh_caps, dh_cmfb,
+dh_opamp and dh_switches on their extracted layouts (capacitance only); dh_bias (a schematic by the
+architecture) on its schematic. signoff's table labels every row "on the schematic" because one leaf is a
+schematic. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at -40 C
+(ff_cold) and 125 C (ff_hot).
 
 | row | limit | tt | worst corner: value | status |
 |---|---|---|---|---|
-| works (each held sample within 1 % of its input) | at most 6 mV | 0.043 mV | ss_hot: 0.137 mV | met |
-| gain error, DC, 1.2 Vpp differential | at most 0.025 % | 0.0025 % | ss_hot: 0.0206 % | met |
-| sample error, alternating +-0.6 V steps | at most 0.3 mV | 0.043 mV | ss_hot: 0.137 mV | met |
-| output offset, mean +- 3 sigma, 30 mismatch samples | within +-3 mV | -0.035 to 0.075 mV | tt only | met |
-| phase margin, differential, sample phase | at least 55 deg | 82.0 deg | ss_hot: 81.9 deg | met |
-| phase margin, common mode, sample phase | at least 50 deg | 71.1 deg | ff_cold: 69.0 deg | met |
-| phase margin, differential, hold phase | at least 55 deg | 74.5 deg | ff_hot: 69.3 deg | met |
-| phase margin, common mode, hold phase | at least 50 deg | 74.8 deg | ff_hot: 69.1 deg | met |
-| input-referred noise at 125 C (estimate from .noise plus kT/C) | at most 140 uV | 137.7 uV | ff: 144.4 uV | missed (pending) |
-| power, tt, 1.8 V, 27 C | at most 4.4 mW | 3.03 mW | tt only | met |
-| start-up: output CM error 2 us after release from the rail | at most 25 mV | 8.0 mV | ff_hot: 16.2 mV | met |
+| works (each held sample within 1 % of its input) | at most 6 mV | 0.066 mV | ss_hot: 0.248 mV | met |
+| gain error, DC, 1.2 Vpp differential | at most 0.025 % | 0.0012 % | ss_hot: 0.0156 % | met |
+| sample error, alternating +-0.6 V steps | at most 0.3 mV | 0.066 mV | ss_hot: 0.248 mV | met |
+| output offset, mean +- 3 sigma, 30 mismatch samples | within +-3 mV | -0.018 to 0.061 mV | tt only | met |
+| phase margin, differential, sample phase | at least 55 deg | 80.7 deg | ff_cold: 79.9 deg | met |
+| phase margin, common mode, sample phase | at least 50 deg | 74.0 deg | ff_cold: 70.9 deg | met |
+| phase margin, differential, hold phase | at least 55 deg | 70.9 deg | ff_hot: 66.9 deg | met |
+| phase margin, common mode, hold phase | at least 50 deg | 77.9 deg | ff_hot: 72.3 deg | met |
+| input-referred noise at 125 C (estimate from .noise plus kT/C) | at most 140 uV | 135.5 uV | ff: 141.6 uV | missed (pending) |
+| power, tt, 1.8 V, 27 C | at most 4.4 mW | 3.07 mW | tt only | met |
+| start-up: output CM error 2 us after release from the rail | at most 25 mV | 12.5 mV | ff_hot: 25.017 mV | missed (pending) |
 | model against transistors, step pattern | within 0.1 mV | - | - | not built (pending) |
 | SFDR at 2.4 MHz, on the model (stretch) | at least 74 dB | - | - | not built (pending) |
-| gain error with the auxiliary pair grounded over the compensated one (stretch) | at least 8 | 37.1 | tt only | met |
+| gain error with the auxiliary pair grounded over the compensated one (stretch) | at least 8 | 119 | tt only | met |
 | phase generator: bench, reset test, flow (7 rows) | 0 failures, 0 unknowns, 0 violations, slack at least 0 | - | - | not built (pending) |
 
 The project's own rows, same run: the unsettled part of the prediction at the sampling instant (second
-review, case 1, at most 0.5 mV): 0.002 mV at tt, worst 0.354 mV at ss_hot; the SAR switch's lead on the
-flip-around switch at the gates (case 2, at least 2 ns): 4.98 ns or more; the largest voltage between two
-terminals of any device of the gate-boosted switches over the corner's vdd (design review R-1, at most
-50 mV): 40.5 mV at tt, worst 43.3 mV at ff_cold; the prediction loop's DC loop gain (design review DR-1,
-at least 1): 371 at tt, least 206 at ss_hot. The drawn leaves' own rows (signoff/dh_caps.toml,
-dh_cmfb.toml, dh_opamp.toml, same run) are in their tables under `build/signoff/`.
+review, case 1, at most 0.5 mV): 0.10 mV at tt, 1.00 mV at ss_hot (missed, pending); the SAR switch's
+lead on the flip-around switch at the gates (case 2, at least 2 ns): 5.01 ns or more; the largest voltage
+between two terminals of any device of the gate-boosted switches over the corner's vdd (design review R-1,
+at most 50 mV): 87.3 mV at tt, 53.0 (ff_hot) to 170.1 mV (ss_cold) on the drawn switch network (missed,
+pending); the prediction loop's DC loop gain (design review DR-1, at least 1): 421 at tt, least 246 at
+ss_hot. The drawn leaves' own configurations (signoff/dh_caps.toml, dh_cmfb.toml, dh_opamp.toml,
+dh_switches.toml) each end SIGNOFF PASS: DRC, LVS, extraction and one row on the leaf alone (Mc1's
+on-resistance 75.5 ohm at tt, 138.0 ohm at ss_hot, limit 200).
 
-The noise row is missed at the ff corners by 4.4 uV with the specification's 2.5 pF sampling capacitors: the
-estimate's Cs part alone is 81 uV there (f = 0.72 on the drawn leaves). The same op-amp with Cs of 5 pF a
-side met it at every corner (135.3 uV at ff on the drawn leaves); that departure from the specification is
-not taken (doc/design-failures.md, noise, attempts 10 to 14).
+The planted DR-1 fault (cf_same_side) is not caught in this landing: with the switch network simulated
+on its extraction the frozen stability bench does not converge under it and gives no value (pending).
+
+The noise row is missed at the ff corners by 1.6 uV with the specification's 2.5 pF sampling capacitors
+(the estimate's Cs part alone is 75 to 81 uV). The same op-amp with Cs of 5 pF a side met it at every
+corner in an earlier landing; that departure from the specification is not taken (doc/design-failures.md,
+noise, attempts 10 to 15).
 
 Figures of the same run that no row judges (steps): the outputs' drift while the loop is open between the
-ph1e fall and the ph2 rise, 25.7 mV (ss_hot) to 85.6 mV (ff_cold); the hold's margin from settling within
-30 uV to the read, 7.9 ns (ff_hot) to 12.1 ns (ff_cold); the output common mode's worst excursion from vcm
-in hold, 127 to 185 mV (design review R-2: the SAR array's kick with the second stage's unequal up and down
+ph1e fall and the ph2 rise, 22.2 mV (ss_hot) to 58.5 mV (ff_cold); the hold's margin from settling within
+30 uV to the read, 6.1 ns (ss_cold) to 18.2 ns (ff_cold); the output common mode's worst excursion from vcm
+in hold, 104 to 237 mV (design review R-2: the SAR array's kick with the second stage's unequal up and down
 slew; it recovers before the read).
 
-Compensation at tt (comp_gain, same run): gain error 37 times lower with compensation than with the
-auxiliary pair held at vcmi (comp_en = 0). The first valid sample is the second cycle after reset is
+Compensation at tt (comp_gain, same run): gain error 119 times lower with compensation than with the
+auxiliary pair held at vcmi (comp_en = 0): 0.00031 % against 0.037 %; with a compensated error this small
+the ratio moves a lot with little (37 in the last landing), so it is read as "at least 8", not as a
+measure of the compensation's accuracy. The first valid sample is the second cycle after reset is
 released (steps records of the first landing, cycle 0: 0.29 to 0.45 mV from its input). Mi1, Mfa, Mi2
 and Mcf are gate-boosted (bootstrapped) NMOS switches: at 1.62 V and -40 C a transmission gate has no
 overdrive at mid-rail (the departure from the specification's complementary switches and its evidence:
 the review table, R-1).
 
-At the crossing ff, 1.62 V, -40 C, which no locked corner covers, the circuit stops working (`make
-crossings`: gain_dc's output common mode leaves vcm); it is on the pending list, its cause not yet found.
+At the crossing ff, 1.62 V, -40 C, which no locked corner covers, the circuit stopped working on the
+schematics before this landing (`make crossings`: the output common mode latches at vdd in hold); its
+mechanism is now known, and it stays on the pending list (not rerun on this landing's circuit).
 
 What is open, with its reason, is in `signoff/pending`, which CI prints. The design review and its test or
 run for each finding: `doc/design_review.rst`. Design failures met on the way, and the attempts at the
@@ -111,8 +119,7 @@ landing's circuit): `doc/plots/typ_steps.png`, `doc/plots/typ_sine.png`; the dra
 
 Also: `make build` (the phase generator's co-simulation model, with Verilator through `ngspice vlnggen`),
 `make layout` (layout/core.tcl in Magic: the drawn leaves into build/layout/, their match and extraction,
-and DRC, LVS and extraction of dh_caps, dh_cmfb and dh_opamp through their own configurations; dh_switches
-is drawn only), `make unit` (the measurement scripts' tests), `make corners VDD=1.62 TEMP=-40 PROCESS=ss`
+and DRC, LVS and extraction of each leaf through its own configuration), `make unit` (the measurement scripts' tests), `make corners VDD=1.62 TEMP=-40 PROCESS=ss`
 (every bench at one corner; a value that is not a number, a supply outside 1.5 to 2.0 V, a temperature
 outside -55 to 150 C or an unknown process is refused before anything runs), `make crossings` (the block
 benches at the crossings of the ranges). `make phases` and `make sfdr` are not built yet and say so.
@@ -141,7 +148,7 @@ benches at the crossings of the ranges). `make phases` and `make sfdr` are not b
 - `layout/core.tcl`: the one Magic script that draws the core leaf by leaf from the kit's device
   generators; `layout/run.sh` runs it and the match; `scripts/plot_layout.py` draws the leaves' plots.
 - `signoff/`: the main configuration, the locked limits (an equal copy of the lock), the drawn leaves' own
-  configurations (dh_caps, dh_cmfb, dh_opamp) and the pending list.
+  configurations (dh_caps, dh_cmfb, dh_opamp, dh_switches) and the pending list.
 - `doc/`: the review table (`design_review.rst`), the design failures, and the plots.
 - `tests/`: the measurement scripts' tests, their cases (`tests/cases/`: synthetic records with known
   answers), and planted faults (`tests/faults/`), each a patch that a [[fault]] applies to a copy of the
