@@ -39,9 +39,10 @@ flip-around sample-and-hold.
 
 ## Results
 
-Every locked row of the specification from the sign-off run of this landing (`signoff run
-signoff/donner_hold.toml` on this landing's circuit, 2026-12-24; `make test` runs the same, and its
-figures are in `build/signoff/donner_hold/spec/table.md` and `values.csv`). Netlists: dh_caps, dh_cmfb,
+Every locked row of the specification from the sign-off run of this landing's circuit (`.ci/run` on a clean
+clone, 2026-12-24, 20.8 minutes on 8 cores: `make test`, whose figures are in
+`build/signoff/donner_hold/spec/table.md` and `values.csv`; it ended SIGNOFF OPEN, and the four leaves'
+own configurations SIGNOFF PASS). Netlists: dh_caps, dh_cmfb,
 dh_opamp and dh_switches on their extracted layouts (capacitance only); dh_bias (a schematic by the
 architecture) on its schematic. signoff's table labels every row "on the schematic" because one leaf is a
 schematic. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at -40 C
