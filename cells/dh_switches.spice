@@ -126,8 +126,9 @@ XMP b gb a a sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={wp*0.29} as={wp*0.29
 * Sizes: MS sets Ron (wn). MB1 1 um: charges only bt (the g rise it paces couples into n1 and p).
 * MB2 2 um, twice MB1: bt falls in about 0.3 ns at the opening edge, against MB1 until g is low, slowly
 * enough that g follows it through M8 (8 um) within about 50 mV. MB0 8 um: holds bt within ~50 mV
-* of vss while t drops at the closing edge. MP1 0.42 um and MPU 1 um: the least channel charge
-* into p when they switch, MPU strong enough to hold p while g rises through MG1. MT 2 um: refills
+* of vss while t drops at the closing edge. MP1 0.42 um: the least channel charge into p. MPU 2 um
+* holds p at vdd while g rises through MG1 (1 um let it reach vdd + 77 mV on the drawn wiring, where
+* gd now falls faster: boost_stress probe, tt). MT 2 um: refills
 * Cb (a few 100 mV) in the 65 to 145 ns the switch is open. MG1 6 / MG0 1 um: g falls in about
 * 0.3 ns; MGP 4 um holds n1 at vdd against the coupling of g's rise through MG1's drain junction.
 * Cb: MIM, top plate (the lower parasitic) on t.
@@ -160,7 +161,9 @@ XCB  t  bt  sky130_fd_pr__cap_mim_m3_1 W={wcb} L={wcb} MF=1
 * Sizes are for the drawn wiring (extracted: 12 to 16 fF on each inner net, 25 to 36 fF on ox and the
 * timing nets): with 0.42 um stages throughout, a boosted gate opened 5.1 ns and closed 5.0 ns after
 * its phase (3.6x the schematic's), and the input step 2.5 ns after ph1 reached the floating summing
-* node. The delay line d1..d1d keeps 0.42 um stages: it is the closing delay.
+* node. The opening path (I0, IX, the bd chain, the NAND of bd, P3/P4 of gd) is 1 to 2 um; gd's
+* pull-downs N3/N4 stay 1 um, as a sharper fall lifts g, and through M8 p, faster at the closing edge.
+* The delay line d1..d1d keeps 0.42 um stages: it is the closing delay.
 .subckt dh_bdly on bd bds ons gd vdd vss
 XI0  on   d0   vdd vss dh_inv wn=1 wp=2
 XIX  d0   ox   vdd vss dh_inv wn=1 wp=2
