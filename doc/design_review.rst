@@ -162,7 +162,7 @@ The drawn core
      - signoff/dh_opamp.toml: DRC, LVS, extraction; row a0_main (opamp_ac on the extracted netlist, at least 52 dB)
      - 64.4 dB at ss_hot with the 200/0.5 um pair (block run); DRC, LVS and extraction pass with the 140/0.35 um pair of this landing (make layout)
    * - dh_switches drawn (mirrored p/n, switched and bulk-tied p-wells in deep n-well, each bootstrap capacitor beside its switch)
-     - signoff/dh_switches.toml: DRC, LVS, extraction; row ron_mc1 (benches/switch_mc1.spice, at most 200 ohm); every locked row simulates its extracted netlist
+     - signoff/dh_switches.toml: DRC, LVS, extraction; row ron_mc1 (switch_ron on the leaf alone, at most 200 ohm); every locked row simulates its extracted netlist
      - SIGNOFF PASS (block run of the configuration): Mc1 75.5 ohm at tt, 138.0 ohm at ss_hot. On its extraction the boosters' timing cells, sized for the schematic, opened a boosted gate 5.1 ns after ph1 and let gain_dc's input step reach the floating Cs top plate (0.0308 % at tt); sized for the drawn wiring: 0.0012 % at tt, worst 0.0156 % at ss_hot, sample error worst 0.248 mV (sign-off run; design failure 26). The ph2 driver's skew on the drawn wiring 108 ps, now 16 to 20 ps; the CMFB drivers' 112 ps at ss_cold, now 94 ps (switch_ron, block runs). boost_stress is missed on the drawn leaf: 53 to 170 mV (pending; design failure 29)
 
 Crossings of the ranges
