@@ -1,7 +1,7 @@
 switch_ron: on-resistance of each switch of dh_switches over its swing, gate skew, off-leakage
 * One row uses it: ron_mc1 of signoff/dh_switches.toml; the rest is run at every corner and recorded
-* (review table, DR-8). The boosted
-* switches' Ron, boost and device voltages are in benches/boost_stress.spice.
+* (review table, DR-8). The boosted switches' Ron, boost and device voltages are in
+* benches/boost_stress.spice.
 * One copy of dh_switches, X, in four states one after the other (alterparam, reset):
 *   state 1  ph1, ph1e, ph1a high: Mc1, Mc2 on (DC; Mi1, Mi2, Mcf too, their plates tied)
 *   state 2  ph2 high:             the three resets on (DC; Mfa too, its plate tied)
