@@ -33,7 +33,7 @@ Design review of the architecture
    * - DR-3
      - benches start with the CM loop unreferenced
      - every transient deck: ``.ic`` on the nodes that float in reset (x, ax, the CMFB's sense and refresh nodes, the SAR arrays, the outputs), at this corner's vcmi and vcmb (read from a 1 ns run first), two run-in cycles, and no figure unless the output CM is within 25 mV of vcm at every judged read
-     - found two faults on the way (design failures 3 and 4): tt's bias values used at every corner left the CM 90 to 590 mV off; the CMFB's refresh switches did not refresh at ss_cold (+37 mV). Sign-off run: the gate held at every corner
+     - found two faults on the way (design failures 3 and 4): tt's bias values used at every corner left the CM 90 to 590 mV off; the CMFB's refresh switches did not refresh at ss_cold (+37 mV). Sign-off run: the gate held at every corner. Not read in CI: the held samples after power-up, since these decks start the CMFB at its working charge and startup judges only the output CM; the first valid sample then comes later (README, Results).
    * - DR-4
      - SAR load cannot stay on the outputs in ph1
      - ``benches/sar_load.spice`` (switch closed in ph2s only, 2 pF array that keeps its sample, comparator input); steps alternate +-0.6 V, so every hold starts with the array at the other sample; stab_hold with ph2s high

@@ -48,6 +48,11 @@ architecture) on its schematic. signoff's table labels every row "on the schemat
 schematic. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at -40 C
 (ff_cold) and 125 C (ff_hot).
 
+vcm is driven at vdd/2. The rows that take an input signal (works, gain error, sample error) hold with the
+input common mode within vcm +- 0.1 V: their benches run at vcm and at vcm +- 0.1 V, and each figure is the
+worst of the three. The other rows' benches hold the input common mode at vcm. With the input common mode at
+vcm + 0.15 V, the gain error and the sample error at ss_hot fail the specification's limits.
+
 | row | limit | tt | worst corner: value | status |
 |---|---|---|---|---|
 | works (each held sample within 1 % of its input) | at most 6 mV | 0.066 mV | ss_hot: 0.248 mV | met |
@@ -93,11 +98,12 @@ slew; it recovers before the read).
 Compensation at tt (comp_gain, same run): gain error 119 times lower with compensation than with the
 auxiliary pair held at vcmi (comp_en = 0): 0.00031 % against 0.037 %; with a compensated error this small
 the ratio moves a lot with little (37 in the last landing), so it is read as "at least 8", not as a
-measure of the compensation's accuracy. The first valid sample is the second cycle after reset is
-released (steps records of the first landing, cycle 0: 0.29 to 0.45 mV from its input). Mi1, Mfa, Mi2
-and Mcf are gate-boosted (bootstrapped) NMOS switches: at 1.62 V and -40 C a transmission gate has no
-overdrive at mid-rail (the departure from the specification's complementary switches and its evidence:
-the review table, R-1).
+measure of the compensation's accuracy. After a reset asserted during operation, the first valid sample
+is the second cycle after the release. After power-up it is later, because the CMFB is not refreshed while
+reset is held: the sample of the second cycle after the release fails the sample-error limit at tt and at
+ss_cold, and at ff, 1.62 V, -40 C the third fails as well. Mi1, Mfa, Mi2 and Mcf are gate-boosted
+(bootstrapped) NMOS switches: at 1.62 V and -40 C a transmission gate has no overdrive at mid-rail (the
+departure from the specification's complementary switches and its evidence: the review table, R-1).
 
 At the crossing ff, 1.62 V, -40 C, which no locked corner covers, the circuit stopped working on the
 schematics before this landing (`make crossings`: the output common mode latches at vdd in hold); its
