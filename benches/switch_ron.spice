@@ -47,8 +47,8 @@ X vdd vss m m op m csbp m cstp l cgbp m xp l cfop m axp l m l
 *   state 2: reset cgb (cgbp), reset cfo (cfop), reset x (xp), 1 mV each; Mfa closed, its plate at m
 *   state 3: leakage into csbp: Mi1 off with inp and csbp up to 0.7 V apart (inp = vcm + vs, csbp = op =
 *         vcm - 0.75 vs: vs = -0.4 V puts inp at vcm - 0.4 and the held output at vcm + 0.3, and the
-*         reverse). In hold this current flows through Mfa into op (error I * Ron(Mfa)); the brief's
-*         figure is the charge it would take from Cs (2.5 pF) in 100 ns.
+*         reverse). In hold this current flows through Mfa into op (error I * Ron(Mfa)); the
+*         printed figure is the charge it would take from Cs (2.5 pF) in 100 ns.
 *         cstp: the Cs top plate, Mc1 off, 85 mV from vcmi (the largest hold offset of the main inputs).
 *         axp: the Ci plate, Mc2 off, 10 mV from xp (held at vcmi by its reset in hold).
 Bop  op   0 V = {vdd/2} + {kop}*v(s)

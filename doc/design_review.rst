@@ -154,7 +154,7 @@ The drawn core
      - what it showed
    * - dh_caps drawn (architecture, section 7)
      - signoff/dh_caps.toml: DRC, LVS, extraction; rows cg_cf_ratio (30 mismatch samples) and cg_cf_ratio_nominal on benches/caps_ratio.spice; fault mim_unit_to_p
-     - DRC and LVS pass; Cg/Cf within 0.054 % over 30 samples, 0.012 % nominal (layout helper's runs, Cs 5 units); the planted layout fault is caught by LVS
+     - DRC and LVS pass; Cg/Cf within 0.054 % over 30 samples, 0.012 % nominal (runs made while the leaf was drawn, Cs 5 units); the planted layout fault is caught by LVS
    * - dh_cmfb drawn
      - signoff/dh_cmfb.toml: DRC, LVS, extraction; rows sense_dm_to_cm(_nominal) on benches/cmfb_sense.spice
      - 0.082 % of the differential signal reaches the sense node (30 samples), 0.063 % nominal

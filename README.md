@@ -48,9 +48,9 @@ architecture) on its schematic. signoff's table labels every row "on the schemat
 schematic. Corners: tt 1.8 V 27 C; ss 1.62 V at -40 C (ss_cold) and 125 C (ss_hot); ff 1.98 V at -40 C
 (ff_cold) and 125 C (ff_hot).
 
-vcm is driven at vdd/2. The rows that take an input signal (works, gain error, sample error) hold with the
-input common mode within vcm +- 0.1 V: their benches run at vcm and at vcm +- 0.1 V, and each figure is the
-worst of the three. The other rows' benches hold the input common mode at vcm. With the input common mode at
+vcm is driven at vdd/2. Works, gain error and sample error hold with the input common mode within
+vcm +- 0.1 V: their benches (steps, gain_dc) run at vcm and at vcm +- 0.1 V, and each figure is the worst of
+the three. The other rows' benches hold the input common mode at vcm. With the input common mode at
 vcm + 0.15 V, the gain error and the sample error at ss_hot fail the specification's limits.
 
 | row | limit | tt | worst corner: value | status |

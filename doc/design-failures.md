@@ -257,7 +257,7 @@ missed are numbered under that row.
   ff_hot) and the pairs 200 / 100 um (tail margin): 118.8 to 129.7 uV on the schematics, 123.9 to
   135.3 uV with dh_caps, dh_cmfb and dh_opamp drawn, every other row met. **Met, but Cs is then 5 pF a
   side, twice the specification's 2.5 pF bottom-plate capacitors**: not taken into the product, which
-  keeps the specification's input; the evidence goes to the lead (a departure is the lead's to grant).
+  keeps the specification's input (no departure from the specification's Cs is taken).
 - Attempt 11 (block runs, ff_hot, 125 C, the op-amp of attempt 10 with Cs at 2.5 pF): 150.0 uV
   (f 0.677; tt 141.6 uV). Missed.
 - Attempt 12: the main pair at the same W/L and half the gate area, 140/0.35 um: 141.5 uV (f 0.795).
